@@ -1,0 +1,62 @@
+# ODEPH: netlists from the schematics, benches and sign-off
+
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+
+CELLS := odeph_ref odeph_peak odeph_zcd odeph_switch odeph_diode odeph_ctrl
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/odeph.toml
+PYTHON ?= python3
+
+CORNER ?= tt
+RANGE ?= hi
+AMP ?= 0.7
+HI = $(if $(filter hi,$(RANGE)),1,0)
+
+.PHONY: netlist sim mc test pytest signoff noderange pause timeout layout pex model kit args
+
+netlist: $(NETLISTS)
+
+kit:
+	@test -n "$(PDK_ROOT)" -a -f "$(XSCHEMRC)" || { echo "make: PDK_ROOT must hold ihp-sg13g2 (no $(XSCHEMRC))" >&2; exit 2; }
+
+build/netlist/%.spice: xschem/%.sch | kit
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1 || true
+	@grep -q '^.subckt $* ' $@ 2>/dev/null || { echo "make: xschem wrote no subcircuit $* (see build/netlist/$*.log)" >&2; rm -f $@; exit 1; }
+
+# Parameters of the user targets, checked before anything runs
+args:
+	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "make: CORNER must be tt, ss or ff, not '$(CORNER)'" >&2; exit 2;; esac
+	@case "$(RANGE)" in hi|lo) ;; *) echo "make: RANGE must be hi or lo, not '$(RANGE)'" >&2; exit 2;; esac
+	@$(PYTHON) -c 'import sys; a = float(sys.argv[1]); sys.exit(0 if 0.35 <= a <= 1.2 else 1)' "$(AMP)" 2>/dev/null || \
+	  { echo "make: AMP must be a piezo peak from 0.35 to 1.2 V, not '$(AMP)'" >&2; exit 2; }
+
+sim: args netlist
+	signoff sim $(CONFIG) harvest --corner $(CORNER) --schematic --at amp=$(AMP),hi=$(HI)
+
+mc: CORNER = ss
+mc: args netlist
+	signoff sim $(CONFIG) peak --corner ss --schematic --samples 30 --at amp=$(AMP),hi=$(HI)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+# Recorded runs for the design-review findings that no row covers
+noderange pause timeout: args netlist
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --schematic --at amp=$(AMP),hi=$(HI) | tee build/$@-$(CORNER).txt
+
+layout pex:
+	@echo "make: $@ is not built yet (the drawn core comes with corners and mismatch)" >&2; exit 2
+
+model:
+	@echo "make: the model is not built yet" >&2; exit 2

@@ -1,0 +1,27 @@
+* ODEPH harvest: whole harvester, three vibration cycles
+.param vdd=3.0 amp=0.7 hi=1
+.param freq={10 + 90*hi} cpz=20n settle=3m
+.param ipk={amp*pi*freq*cpz}
+.param tstop={settle + 3.15/freq}
+.param apnp=100p ppnp=400u
+.options method=gear reltol=1e-4
+.include spice/odeph.spice
+.include benches/parts.spice
+
+* piezo, held at zero while the harvester settles
+Cpz pa pb {cpz}
+Ipz pb pz sin(0 {ipk} {freq} {settle} 0 0)
+Vsrc pz pa 0
+
+* storage, brought up fast so that POR starts the harvester
+Vst vst 0 pwl(0 0 100u {vdd})
+
+.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
+.tran {1m/freq} {tstop}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
+.endc
+.end

@@ -1,0 +1,38 @@
+* ODEPH peak: whole harvester, one half cycle, closure voltage over the true peak
+.param vdd=3.0 amp=0.35 hi=1
+.param freq={10 + 90*hi} cpz=20n settle=3m
+
+* The source starts 0.61 rad after its zero crossing with the piezo at zero, as in continuous
+* running with a late closure, and is sized so that the peak it reaches is still amp.
+.param lag=0.61
+.param ipk={amp*2*pi*freq*cpz/(1 + cos(lag))}
+.param tpeak={settle + (pi - lag)/(2*pi*freq)}
+.param tstop={tpeak + 0.25/freq}
+.param apnp=100p ppnp=400u
+.options method=gear reltol=1e-4
+.include spice/odeph.spice
+.include benches/parts.spice
+
+* piezo
+Cpz pa pb {cpz}
+Bpz pb pz i=u(time - settle)*ipk*sin(2*pi*freq*(time - settle) + lag)
+Vsrc pz pa 0
+
+* storage
+Vst vst 0 pwl(0 0 100u {vdd})
+
+.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(xdut.pk) v(xdut.vd) v(xdut.xpeak.att)
+.tran {1m/freq} {tstop}
+
+* comparator overdrive at the detected peak
+.meas tran t_pkfall when v(xdut.pk)='vdd/2' fall=1 from={settle}
+.meas tran dpk find par('v(xdut.xpeak.att)-v(xdut.vd)') at=t_pkfall
+.meas tran dpk_mv param='dpk*1000'
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
+.endc
+.end

@@ -1,0 +1,19 @@
+* ODEPH quiescent: whole harvester, no vibration, storage current after settling
+.param vdd=3.0 hi=1
+.param cpz=20n
+.param apnp=100p ppnp=400u
+.options method=gear reltol=1e-4
+.include spice/odeph.spice
+.include benches/parts.spice
+
+* piezo at rest
+Cpz pa pb {cpz}
+
+* storage
+Vst vst 0 pwl(0 0 100u {vdd})
+
+.save v(vst) i(vst)
+.tran 20u 30m
+.meas tran ist avg i(vst) from=20m to=30m
+.meas tran iq_na param='-ist*1e9'
+.end

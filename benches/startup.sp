@@ -1,0 +1,27 @@
+* ODEPH startup: storage ramp from 0 to vdd in 1 ms with the vibration running
+.param vdd=2.5 amp=0.7 hi=1
+.param freq={10 + 90*hi} cpz=20n
+.param ipk={amp*pi*freq*cpz}
+.param tstop={1m + 3/freq}
+.param apnp=100p ppnp=400u
+.options method=gear reltol=1e-4
+.include spice/odeph.spice
+.include benches/parts.spice
+
+* piezo, running from the start
+Cpz pa pb {cpz}
+Ipz pb pz sin(0 {ipk} {freq} 0 0 0)
+Vsrc pz pa 0
+
+* storage ramp
+Vst vst 0 pwl(0 0 1m {vdd})
+
+.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
+.tran {1m/freq} {tstop}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
+.endc
+.end

@@ -1,0 +1,34 @@
+* ODEPH transfer: whole harvester, one half cycle of each polarity
+.param vdd=3.0 amp=0.7 hi=1
+.param freq={10 + 90*hi} cpz=20n settle=3m
+.param ipk={amp*pi*freq*cpz}
+.param tstop={settle + 1.15/freq}
+.param apnp=100p ppnp=400u
+.options method=gear reltol=1e-4
+.include spice/odeph.spice
+.include benches/parts.spice
+
+* piezo
+Cpz pa pb {cpz}
+Ipz pb pz sin(0 {ipk} {freq} {settle} 0 0)
+Vsrc pz pa 0
+
+* storage
+Vst vst 0 pwl(0 0 100u {vdd})
+
+.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(lx) i(vsub)
+.tran {1m/freq} {tstop}
+
+* substrate loss and LX overshoot of the output diode
+.meas tran qsub integ i(vsub) from={settle} to={tstop}
+.meas tran qsub_pc param='-qsub*1e12'
+.meas tran dlx_max max par('v(lx)-v(vst)') from={settle} to={tstop}
+.meas tran dlx_max_mv param='dlx_max*1000'
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
+.endc
+.end

@@ -1,0 +1,262 @@
+"""Figures of whole-harvester runs, computed from the waveforms that a bench writes.
+
+A bench writes one table with ngspice's wrdata (wr_singlescale, wr_vecnames) holding the
+columns below, in this order. Each transfer starts when the energize command ZEN rises and
+its energizing ends when ZEN falls. The piezo voltage is v(pa) - v(pb), and its sign at the
+start of a transfer gives the polarity (A when PA rose).
+"""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import C_PIEZO
+
+COLUMNS = ("time", "v(pa)", "v(pb)", "i(vsrc)", "v(vst)", "i(vst)", "v(xdut.zen)")
+WAVES = "waves.txt"
+
+# Energy window around a transfer: it starts before ZEN so that the break-before-make edges
+# are counted, and ends after the empty and end steps (3 us timeout at most, then 100 ns).
+WINDOW_BEFORE = 0.5e-6
+WINDOW_AFTER = 10e-6
+
+# Correct transfer bounds, as fractions of the half cycle's true peak
+CLOSE_MIN = 0.8
+RESIDUAL_MAX = 0.2
+
+
+class MeasureError(Exception):
+    """The waveforms can't give the figure; the bench must fail, not pass."""
+
+
+@dataclass
+class Waves:
+    time: np.ndarray
+    piezo: np.ndarray
+    source: np.ndarray
+    storage_v: np.ndarray
+    storage_i: np.ndarray
+    zen: np.ndarray
+
+
+@dataclass
+class Transfer:
+    start: float
+    stop: float
+    polarity: str
+    closure_v: float
+    peak_v: float
+    residual_v: float
+    energy_j: float
+    charge_c: float
+
+    @property
+    def capture(self):
+        return self.closure_v / self.peak_v
+
+    @property
+    def residual(self):
+        return abs(self.residual_v) / self.peak_v
+
+    @property
+    def efficiency(self):
+        return self.energy_j / (0.5 * C_PIEZO * self.closure_v ** 2)
+
+    @property
+    def correct(self):
+        return self.capture >= CLOSE_MIN and self.residual < RESIDUAL_MAX and self.charge_c > 0
+
+
+def read(path):
+    """The table a bench wrote. A missing, short or garbled file raises MeasureError."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file; the bench wrote no waveforms")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if tuple(header) != COLUMNS:
+            raise MeasureError(f"{path}: columns {header}, expected {list(COLUMNS)}")
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable line ({error})") from None
+    if table.shape[0] < 10 or table.shape[1] != len(COLUMNS):
+        raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not a number")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return Waves(time, table[:, 1] - table[:, 2], table[:, 3], table[:, 4], table[:, 5], table[:, 6])
+
+
+def edges(time, signal, threshold, rising):
+    """Interpolated times at which signal crosses threshold (arrays of equal length)."""
+    above = signal > threshold
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[above[index + 1] == rising]
+    fraction = (threshold[index] - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def value_at(waves, signal, moment):
+    return float(np.interp(moment, waves.time, signal))
+
+
+def integral(time, values, start, stop):
+    """Trapezoidal integral of values over [start, stop], with the ends interpolated."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(v, t))
+
+
+def true_peak(waves, begin, closure, sign):
+    """The half cycle's peak as the unloaded piezo would reach it.
+
+    Before closure the piezo is unloaded, so its own maximum counts. After closure we carry on
+    from the closure voltage with the source's charge alone, up to the source current's next
+    zero crossing, which is where an unloaded half cycle peaks.
+    """
+    before = (waves.time >= begin) & (waves.time <= closure)
+    reached = float(np.max(sign * waves.piezo[before])) if np.any(before) else -math.inf
+    after = waves.time >= closure
+    time, current = waves.time[after], sign * waves.source[after]
+    ending = np.flatnonzero(current <= 0)
+    stop = len(time) if len(ending) == 0 else ending[0] + 1
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time[:stop]) * 0.5 * (current[1:stop] + current[:stop - 1]))))
+    onward = sign * value_at(waves, waves.piezo, closure) + max(0.0, float(np.max(charge))) / C_PIEZO
+    return max(reached, onward)
+
+
+def transfers(waves):
+    """Every transfer in the run, in order."""
+    threshold = waves.storage_v / 2
+    starts = edges(waves.time, waves.zen, threshold, True)
+    stops = edges(waves.time, waves.zen, threshold, False)
+    found, after = [], waves.time[0]
+    for start in starts:
+        later = stops[stops > start]
+        if len(later) == 0:
+            raise MeasureError(f"energize from {start * 1e3:.4f} ms never ends")
+        stop = later[0]
+        piezo = value_at(waves, waves.piezo, start)
+        sign = 1.0 if piezo >= 0 else -1.0
+        # The half cycle begins where this polarity last left zero, and never before the last transfer.
+        resting = np.flatnonzero((waves.time < start) & (sign * waves.piezo <= 0))
+        begin = max(after, waves.time[resting[-1]] if len(resting) else waves.time[0])
+        window = (start - WINDOW_BEFORE, min(start + WINDOW_AFTER, waves.time[-1]))
+        found.append(Transfer(
+            start=start, stop=stop, polarity="A" if sign > 0 else "B",
+            closure_v=abs(piezo),
+            peak_v=true_peak(waves, begin, start, sign),
+            residual_v=sign * value_at(waves, waves.piezo, stop),
+            energy_j=integral(waves.time, waves.storage_v * waves.storage_i, *window),
+            charge_c=integral(waves.time, waves.storage_i, *window)))
+        after = window[1]
+    return found
+
+
+def source_cycles(waves):
+    """Start times of the source's whole cycles (its current's upward zero crossings) and the period."""
+    zero = np.zeros_like(waves.source)
+    scale = float(np.max(np.abs(waves.source)))
+    if scale <= 0:
+        raise MeasureError("the piezo source never runs")
+    running = np.flatnonzero(np.abs(waves.source) > 1e-3 * scale)
+    first = waves.time[running[0]]
+    ups = edges(waves.time, waves.source, zero, True)
+    ups = np.concatenate(([first], ups[ups > first + 1e-9]))
+    if len(ups) < 2:
+        raise MeasureError("the run holds less than one whole source cycle")
+    return ups, float(np.mean(np.diff(ups)))
+
+
+def worse(found, figure, pick):
+    """The worse polarity's figure; both polarities must be there."""
+    by_polarity = {}
+    for transfer in found:
+        by_polarity.setdefault(transfer.polarity, []).append(figure(transfer))
+    missing = {"A", "B"} - set(by_polarity)
+    if missing:
+        raise MeasureError(f"no transfer of polarity {', '.join(sorted(missing))}")
+    return pick(pick(values) for values in by_polarity.values())
+
+
+def transfer_figures(waves):
+    found = transfers(waves)
+    return {
+        "eff_pct": 100 * worse(found, lambda t: t.efficiency, min),
+        "residual_pct": 100 * worse(found, lambda t: t.residual, max),
+        "n_transfers": len(found),
+    }
+
+
+def harvest_figures(waves, cycles=3):
+    found = transfers(waves)
+    ups, period = source_cycles(waves)
+    if waves.time[-1] < ups[0] + (cycles + 0.1) * period:
+        raise MeasureError(f"the run ends before {cycles} whole cycles and their last transfer")
+    # Last two whole cycles, placed between transfers: from 0.15 cycle after a peak.
+    start = ups[0] + (cycles - 2 + 0.15) * period
+    stop = start + 2 * period
+    if stop > waves.time[-1] * (1 + 1e-9):
+        raise MeasureError("the run ends inside the power window")
+    counts = {"A": 0, "B": 0}
+    for transfer in found:
+        counts[transfer.polarity] += transfer.correct
+    power = integral(waves.time, waves.storage_v * waves.storage_i, start, min(stop, waves.time[-1])) / (stop - start)
+    return {"transfers": min(counts.values()), "transfers_a": counts["A"], "transfers_b": counts["B"],
+            "pnet_nw": power * 1e9}
+
+
+def peak_figures(waves):
+    """Closure over the true peak for the run's first transfer (the peak bench holds one half cycle)."""
+    found = transfers(waves)
+    if not found:
+        raise MeasureError("no transfer: the input switch never closed")
+    return {"capture_pct": 100 * found[0].capture, "peak_mv": 1000 * found[0].peak_v}
+
+
+def startup_figures(waves):
+    """Cycles from the end of the storage ramp until the first correct transfer ends."""
+    final = waves.storage_v[-1]
+    ramped = np.flatnonzero(waves.storage_v >= 0.999 * final)
+    if len(ramped) == 0:
+        raise MeasureError("the storage never reaches its final voltage")
+    ramp_end = waves.time[ramped[0]]
+    _, period = source_cycles(waves)
+    for transfer in transfers(waves):
+        if transfer.correct and transfer.start > ramp_end:
+            return {"first_cycles": (transfer.stop - ramp_end) / period}
+    raise MeasureError("no correct transfer in the run")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m odeph.measure", description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=("harvest", "transfer", "peak", "startup"))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        waves = read(os.path.join(args.folder, WAVES))
+        if args.bench == "harvest":
+            figures = harvest_figures(waves)
+        elif args.bench == "transfer":
+            figures = transfer_figures(waves)
+        elif args.bench == "startup":
+            figures = startup_figures(waves)
+        else:
+            figures = peak_figures(waves)
+    except MeasureError as error:
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
