@@ -52,8 +52,15 @@ signoff: netlist
 test: pytest signoff
 
 # Recorded runs for the design-review findings that no row covers
-noderange pause timeout: args netlist
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --schematic --at amp=$(AMP),hi=$(HI) | tee build/$@-$(CORNER).txt
+noderange: args netlist
+	signoff sim $(CONFIG) noderange --corner $(CORNER) --schematic --at amp=$(AMP),hi=$(HI) | tee build/noderange-$(CORNER)-$(AMP).txt
+
+pause: args netlist
+	for resume in 1 -1; do signoff sim $(CONFIG) pause --corner $(CORNER) --schematic --at amp=$(AMP),hi=$(HI),resume=$$resume; done \
+	  | tee build/pause-$(CORNER)-$(AMP).txt
+
+timeout: args netlist
+	signoff sim $(CONFIG) timeout --corner $(CORNER) --schematic | tee build/timeout-$(CORNER).txt
 
 layout pex:
 	@echo "make: $@ is not built yet (the drawn core comes with corners and mismatch)" >&2; exit 2

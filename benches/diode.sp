@@ -1,8 +1,9 @@
 * odeph_diode: reverse charge of the output diode over one de-energize
 .param vdd=3.0 amp=0.7
 .param ipk={amp*sqrt(20n/100u)}
-.param trel=1.2u tramp=1u
-.param vramp={100u*ipk/tramp*(1+6*tramp/200u)}
+.param trel=1.2u
+* the ramp is raised by R*t/(2L) for the 5 ohm loop so that the current at release is close to ipk
+.param vramp={100u*ipk/(trel-0.1u)*(1+5*(trel-0.1u)/200u)}
 .options method=gear reltol=1e-4
 
 * storage and the cell
@@ -26,7 +27,7 @@ clx lx 0 2.6p
 vclr clr_src 0 pwl(0 {vdd} {trel} {vdd} {trel+2n} 0)
 rclr clr_src clr 1k
 
-* substrate pnp of the pass device's drain
+* substrate pnp of the pass device: emitter is the drain area of 1000 um at 0.19 um, collector the well
 xsub nsub vst lx pnpMPA a=190p p=1040u ac=1100p pc=214u
 vsub nsub 0 0
 
@@ -34,7 +35,7 @@ vsub nsub 0 0
 vptrel ptrel 0 {trel}
 
 .tran 0.2n {trel+1.5u}
-.save v(lx) v(vst) v(x1.gate) i(vml) i(vsub) v(ptrel)
+.save v(lx) v(vst) v(x1.gate) i(vml) i(vsub) v(ptrel) i(vst)
 
 .control
 run
@@ -74,6 +75,9 @@ let npts = length(gon)
 let rises = gon[1,npts-1] - gon[0,npts-2]
 let turn_ons = mean(rises gt 0.5)*(npts-1)
 print turn_ons
+meas tran idle avg i(vst) from=20n to=90n
+let idle_na = -idle*1e9
+print idle_na
 let ipk_ma = ipk*1000
 print ipk_ma
 .endc

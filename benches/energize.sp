@@ -1,7 +1,7 @@
 ODEPH energize and de-energize of one phase A transfer, odeph_switch with odeph_zcd
 .param vdd=3.0 amp=0.7 iref=2.5n
-.param tsb=100n tsa=120n blank=300n tq=2.3u tdump=1u
-.param tga={tsa+tq} tempty={tsa+tq+tdump} tgb={tsa+tq+tdump+100n} tstop={tsa+tq+tdump+400n}
+.param tsb=100n tsa=120n blank=300n tenergize=2.3u tdump=1u
+.param tga={tsa+tenergize} tempty={tsa+tenergize+tdump} tgb={tsa+tenergize+tdump+100n} tstop={tsa+tenergize+tdump+400n}
 .options method=gear reltol=1e-4
 
 * storage, with a zero-volt probe on each cell's supply
@@ -12,12 +12,13 @@ vsupsense vst vst_sense 0
 vhalf half 0 {vdd/2}
 
 * bias stand-in for odeph_ref
+* Pass iref for the corner (1.7n at ss, 4.2n at ff), because the runner sets only the models, temperature and vdd.
 ibiasp vbp 0 {iref}
 xbiasp vbp vbp vst vst sg13_hv_pmos w=1u l=10u
 ibiasn vst vbn {iref}
 xbiasn vbn vbn 0 0 sg13_hv_nmos w=1u l=10u
 
-* piezo capacitance, precharged, and the inductor
+* piezo capacitance precharged to amp, and the inductor
 cpiezo pa pb 20n
 .ic v(pa)={amp}
 vil lin lin_probe 0
@@ -25,9 +26,11 @@ lout lin_probe lout_mid 100u
 rout lout_mid lx 2
 
 * output diode stand-in, diode-connected PMOS from LX into storage
+* Its well sits on VST, so the p+/n-well diode conducts beside the channel as in the real output PMOS.
 xdiode vst vst lx vst sg13_hv_pmos w=800u l=0.45u ng=80
 
 * commands through 1 kohm, 1 ns edges
+* GA closes and ZEN falls a fixed tenergize after SA, just after the zero crossing at every corner.
 vcsa csa 0 pwl(0 0 {tsa} 0 {tsa+1n} {vdd})
 rcsa csa sa 1k
 vcsb csb 0 pwl(0 {vdd} {tsb} {vdd} {tsb+1n} 0)
@@ -64,22 +67,34 @@ xsense pa2 pb2 0 0 0 0 0 0 0 vbp vbn bga2 bgb2 vst_sense 0 odeph_switch
 cbga2 bga2 0 20f
 cbgb2 bgb2 0 20f
 
-.tran 0.1n 2.4m
+.tran 1n 2.4m 0 0.5u
 .save v(pa) v(pb) v(lin) v(lx) v(zc) v(sn) v(zen) v(half) v(xsw.sn_gate) v(xsw.sa_gate) v(xsw.sb_gate) v(xsw.ga_gate)
 .save i(vil) i(vsupsw) i(vsupzcd) i(vsupsense) v(pa2) v(pb2) v(bga2) v(bgb2)
+
+* ZCD start-up after ZEN rises
+.meas tran tzc_up when v(zc)=v(half) rise=1
+.meas tran zc_up_ns param='(tzc_up-tsa)*1e9'
 
 * zero crossing of the inductor pins to SN gate off
 .meas tran tcross when v(lin)=v(lx) fall=1 td=400n
 .meas tran tsnoff when v(xsw.sn_gate)=v(half) fall=1 td=400n
 .meas tran t_zcd_ns param='(tsnoff-tcross)*1e9'
 
+* break-before-make of SB and SA, and SN turn-off
+.meas tran tsb_off when v(xsw.sb_gate)=0.5 fall=1
+.meas tran tsa_on when v(xsw.sa_gate)=0.5 rise=1
+.meas tran break_ns param='(tsa_on-tsb_off)*1e9'
+.meas tran tsn_command when v(sn)=v(half) fall=1 td=400n
+.meas tran tsn_gate when v(xsw.sn_gate)=0.5 fall=1 td=400n
+.meas tran sn_off_ns param='(tsn_gate-tsn_command)*1e9'
+
 * residual on the piezo when SN opens
-.meas tran vresidual find v(pa,pb) when v(xsw.sn_gate)=v(half) fall=1 td=400n
+.meas tran vresidual find par('v(pa)-v(pb)') when v(xsw.sn_gate)=v(half) fall=1 td=400n
 .meas tran residual_pct param='100*vresidual/amp'
 
 * loop resistance from the switch drops at the zero crossing
 .meas tran iloop find i(vil) when v(lin)=v(lx) fall=1 td=400n
-.meas tran vsa find v(pa,lin) when v(lin)=v(lx) fall=1 td=400n
+.meas tran vsa find par('v(pa)-v(lin)') when v(lin)=v(lx) fall=1 td=400n
 .meas tran vsn find v(lx) when v(lin)=v(lx) fall=1 td=400n
 .meas tran vgb find v(pb) when v(lin)=v(lx) fall=1 td=400n
 .meas tran r_sa_ohm param='vsa/iloop'
@@ -94,6 +109,10 @@ cbgb2 bgb2 0 20f
 .meas tran qzcd integ i(vsupzcd) from=0 to={tstop}
 .meas tran egate_pj param='vdd*qgate*1e12'
 .meas tran ezcd_pj param='vdd*qzcd*1e12'
+
+* ZCD supply with ZEN low
+.meas tran izcd_off avg i(vsupzcd) from=0.2m to=0.4m
+.meas tran izcd_off_na param='izcd_off*1e9'
 
 * below-ground senses
 .meas tran isense avg i(vsupsense) from=0.2m to=0.4m

@@ -1,7 +1,7 @@
 * ODEPH harvest: whole harvester, three vibration cycles
 .param vdd=3.0 amp=0.7 hi=1
-.param freq={10 + 90*hi} cpz=20n settle=3m
-.param ipk={amp*pi*freq*cpz}
+.param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=3m
+.param ipk={amp*twopi*freq*cpz/2}
 .param tstop={settle + 3.15/freq}
 .param apnp=100p ppnp=400u
 .options method=gear reltol=1e-4

@@ -1,12 +1,12 @@
 * ODEPH peak: whole harvester, one half cycle, closure voltage over the true peak
 .param vdd=3.0 amp=0.35 hi=1
-.param freq={10 + 90*hi} cpz=20n settle=3m
+.param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=3m
 
 * The source starts 0.61 rad after its zero crossing with the piezo at zero, as in continuous
 * running with a late closure, and is sized so that the peak it reaches is still amp.
 .param lag=0.61
-.param ipk={amp*2*pi*freq*cpz/(1 + cos(lag))}
-.param tpeak={settle + (pi - lag)/(2*pi*freq)}
+.param ipk={amp*twopi*freq*cpz/(1 + cos(lag))}
+.param tpeak={settle + (twopi/2 - lag)/(twopi*freq)}
 .param tstop={tpeak + 0.25/freq}
 .param apnp=100p ppnp=400u
 .options method=gear reltol=1e-4
@@ -15,7 +15,7 @@
 
 * piezo
 Cpz pa pb {cpz}
-Bpz pb pz i=u(time - settle)*ipk*sin(2*pi*freq*(time - settle) + lag)
+Bpz pb pz i=u(time - settle)*ipk*sin(twopi*freq*(time - settle) + lag)
 Vsrc pz pa 0
 
 * storage

@@ -1,7 +1,7 @@
 * ODEPH startup: storage ramp from 0 to vdd in 1 ms with the vibration running
 .param vdd=2.5 amp=0.7 hi=1
-.param freq={10 + 90*hi} cpz=20n
-.param ipk={amp*pi*freq*cpz}
+.param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n
+.param ipk={amp*twopi*freq*cpz/2}
 .param tstop={1m + 3/freq}
 .param apnp=100p ppnp=400u
 .options method=gear reltol=1e-4

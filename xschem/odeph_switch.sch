@@ -55,7 +55,7 @@ C {lab_pin.sym} -20 160 0 1 {name=l21 sig_type=std_logic lab=sa_stage2}
 C {lab_pin.sym} 20 190 0 0 {name=l22 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 160 0 0 {name=l23 sig_type=std_logic lab=GND}
 T {taper 4} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 160 0 0 {name=MSAP4 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 160 0 0 {name=MSAP4 w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 190 0 0 {name=l24 sig_type=std_logic lab=sa_gate}
 C {lab_pin.sym} 400 160 0 1 {name=l25 sig_type=std_logic lab=sa_stage3}
 C {lab_pin.sym} 440 130 0 0 {name=l26 sig_type=std_logic lab=VST}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1660 320 0 1 {name=l57 sig_type=std_logic lab=sb_stage2}
 C {lab_pin.sym} 1700 350 0 0 {name=l58 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1700 320 0 0 {name=l59 sig_type=std_logic lab=GND}
 T {taper 4} 1740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MSBP4 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MSBP4 w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 0 {name=l60 sig_type=std_logic lab=sb_gate}
 C {lab_pin.sym} -20 480 0 1 {name=l61 sig_type=std_logic lab=sb_stage3}
 C {lab_pin.sym} 20 450 0 0 {name=l62 sig_type=std_logic lab=VST}
@@ -295,12 +295,12 @@ C {lab_pin.sym} -20 1440 0 1 {name=l181 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1470 0 0 {name=l182 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 20 1440 0 0 {name=l183 sig_type=std_logic lab=GND}
 T {common gate at VBN, I_REF/8 at PA = 0} 60 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1440 0 0 {name=MBGAP1 w=1u l=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1440 0 0 {name=MBGAP1 w=1u l=36u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1470 0 0 {name=l184 sig_type=std_logic lab=sensea_drain}
 C {lab_pin.sym} 400 1440 0 1 {name=l185 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 440 1410 0 0 {name=l186 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 440 1440 0 0 {name=l187 sig_type=std_logic lab=VST}
-T {load I_REF/2.5, trips near -30 mV} 480 1420 0 0 0.2 0.2 {}
+T {load about I_REF/3.6, trips near -30 mV} 480 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 1440 0 0 {name=MBGAP2 w=1u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1470 0 0 {name=l188 sig_type=std_logic lab=sensea_up}
 C {lab_pin.sym} 820 1440 0 1 {name=l189 sig_type=std_logic lab=VBP}
@@ -331,12 +331,12 @@ C {lab_pin.sym} 400 1600 0 1 {name=l205 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 440 1630 0 0 {name=l206 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 440 1600 0 0 {name=l207 sig_type=std_logic lab=GND}
 T {common gate at VBN, I_REF/8 at PB = 0} 480 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1600 0 0 {name=MBGBP1 w=1u l=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1600 0 0 {name=MBGBP1 w=1u l=36u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1630 0 0 {name=l208 sig_type=std_logic lab=senseb_drain}
 C {lab_pin.sym} 820 1600 0 1 {name=l209 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 860 1570 0 0 {name=l210 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 860 1600 0 0 {name=l211 sig_type=std_logic lab=VST}
-T {load I_REF/2.5, trips near -30 mV} 900 1580 0 0 0.2 0.2 {}
+T {load about I_REF/3.6, trips near -30 mV} 900 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1600 0 0 {name=MBGBP2 w=1u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1630 0 0 {name=l212 sig_type=std_logic lab=senseb_up}
 C {lab_pin.sym} 1240 1600 0 1 {name=l213 sig_type=std_logic lab=VBP}

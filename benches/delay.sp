@@ -1,0 +1,54 @@
+* odeph_peak delay follower loop gain, broken at VDN
+
+.param vdd=3.0
+.param hi=1
+* gmin at the default 1e-12 S swamps nanoamp nodes and the operating point falls into the off state
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=2000
+
+* storage and bias
+vstore vst 0 {vdd}
+xref vst 0 vbp vbn por odeph_ref
+
+* piezo at rest, reset released
+rpa pa 0 1
+rpb pb 0 1
+vrst rstsrc 0 0
+rrst rstsrc rst 1k
+vrange rangesrc 0 {hi*vdd}
+rrange rangesrc range 1k
+
+* injection closes the loop at DC, 20 mV below VD so the comparator rests disarmed and off its metastable point
+x1 pa pb range rst vbp vbn vdn vd pk vst 0 odeph_peak
+vinj vdn vd dc -20m ac 1
+cpk pk 0 20f
+
+* the zero-current state also solves the operating point, so hint the running one
+.param lean='max(0, min(1, (3.0 - vdd)/0.5))'
+.nodeset v(vbp)={vdd-0.619-0.070*lean} v(vbn)={0.496+0.064*lean} v(xref.vgn)={1.105+0.133*lean}
+.nodeset v(xref.nq1)={0.507+0.050*lean} v(xref.ner)={0.507+0.050*lean} v(xref.nq8)={0.452+0.056*lean}
+.nodeset v(xref.x)={vdd} v(x1.vmid)={1.111+0.163*lean} v(x1.att)={1.111+0.163*lean}
+.nodeset v(vd)={1.131+0.163*lean} v(vdn)={1.111+0.163*lean} v(x1.ft)={0.792+0.028*lean} v(x1.fa)={vdd-0.535-0.080*lean}
+
+.control
+op
+let bias_ok = v(vbn) gt 0.3
+let track_ok = abs(v(vd) - v(x1.att)) lt 0.05
+* ATT's DC level rests on femtoampere paths and lands anywhere within abstol, so only its headroom is checked
+let cm_ok = (v(x1.att) gt 0.7) * (v(x1.att) lt (v(vst) - 0.8))
+let running = bias_ok * track_ok * cm_ok
+if running
+  ac dec 20 0.01 1meg
+  let loop = -v(vd)/v(vdn)
+  let mag = db(loop)
+  let phase = 180/pi*cph(loop)
+  meas ac ugf_hz when mag=0 fall=1
+  meas ac phase_ugf find phase when mag=0 fall=1
+  let pm_deg = 180 + phase_ugf - 360*floor((phase_ugf + 180)/360)
+  let tau_ms = 1e3/(2*pi*ugf_hz)
+  print pm_deg ugf_hz tau_ms
+else
+  echo operating point is not the running state, no figures
+end
+.endc
+
+.end

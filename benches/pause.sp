@@ -1,0 +1,34 @@
+* ODEPH pause: vibration stops for 20 ms and resumes in either polarity
+.param vdd=3.0 amp=0.7 hi=1 resume=1
+.param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=3m
+.param ipk={amp*twopi*freq*cpz/2}
+.param tpause={settle + 1.5/freq}
+.param trestart={tpause + 20m}
+.param tstop={trestart + 1.15/freq}
+.param apnp=100p ppnp=400u
+.options method=gear reltol=1e-4
+.include spice/odeph.spice
+.include benches/parts.spice
+
+* Piezo: one and a half cycles, a pause at a current zero with the terminals left where they
+* were, then the source resumes with the sign of resume.
+Cpz pa pb {cpz}
+Bpz pb pz i=ipk*sin(twopi*freq*(time - settle))*(u(time - settle) - u(time - tpause))
++ + resume*ipk*sin(twopi*freq*(time - trestart))*u(time - trestart)
+Vsrc pz pa 0
+
+* storage
+Vst vst 0 pwl(0 0 100u {vdd})
+
+.save v(pa) v(pb) v(lin) v(lx) v(vst) v(xdut.zen)
+.tran {1m/freq} {tstop}
+
+* first transfer after the restart, and the lowest pad or inductor node from the pause on
+.meas tran t_first when v(xdut.zen)='vdd/2' rise=1 from={trestart}
+.meas tran first_ms param='(t_first - trestart)*1000'
+.meas tran pa_min min v(pa) from={tpause} to={tstop}
+.meas tran pb_min min v(pb) from={tpause} to={tstop}
+.meas tran lin_min min v(lin) from={tpause} to={tstop}
+.meas tran lx_min min v(lx) from={tpause} to={tstop}
+.meas tran node_min_mv param='1000*min(min(pa_min, pb_min), min(lin_min, lx_min))'
+.end

@@ -1,0 +1,49 @@
+* odeph_peak peak capture on a piezo half cycle
+
+.param vdd=3.0
+.param amp=0.35
+.param hi=1
+.param fvib='hi > 0.5 ? 100 : 10'
+.param cpz=20n
+.param phase0=0.61
+.param tsettle=3m
+.param ipk='amp*2*3.14159265*fvib*cpz/(1+cos(phase0))'
+.param tpeak='tsettle + (3.14159265-phase0)/(2*3.14159265*fvib)'
+.param tstop='tpeak + 0.25/fvib'
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
+
+* storage and bias, VBP and VBN from the reference so the delay tracks R and C
+vstore vst 0 {vdd}
+xref vst 0 vbp vbn por odeph_ref
+
+* piezo, PB held by the clamp
+* the source starts 0.61 rad past its zero crossing and is sized so the half cycle still peaks at amp
+cpiezo pa pb {cpz}
+rclamp pb 0 1
+rbleed pa 0 100g
+bpiezo pb pa i='time > tsettle ? ipk*sin(2*3.14159265*fvib*(time-tsettle) + phase0) : 0'
+
+* controls through a source impedance
+vrst rstsrc 0 pwl(0 {vdd} {tsettle} {vdd} {tsettle+10n} 0)
+rrst rstsrc rst 1k
+vrange rangesrc 0 {hi*vdd}
+rrange rangesrc range 1k
+
+vpeak vst vstpeak 0
+x1 pa pb range rst vbp vbn vd vd pk vstpeak 0 odeph_peak
+cpk pk 0 20f
+
+.tran 2u {tstop} 0 5u
+.save v(pa) v(pk) v(vd) v(x1.att) i(vpeak)
+
+* measures start just after the reset at tsettle
+.meas tran tarm when v(pk)=1.2 rise=1 from=3.01m
+.meas tran tfall when v(pk)=1.2 fall=1 from=3.01m
+.meas tran vcap find v(pa) when v(pk)=1.2 fall=1 from=3.01m
+.meas tran vatt find v(x1.att) when v(pk)=1.2 fall=1 from=3.01m
+.meas tran vdel find v(vd) when v(pk)=1.2 fall=1 from=3.01m
+.meas tran capture_pct param='100*vcap/amp'
+.meas tran dpk_mv param='(vatt-vdel)*1e3'
+.meas tran ipeak avg i(vpeak) from=3.02m to=3.08m
+.meas tran iq_peak_na param='ipeak*1e9'
+.end

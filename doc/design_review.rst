@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at
+the worst corner with real loads. Each finding below was fixed in the plan, and none eased a
+limit of the specification. The table names the test or run that covers each one. A run that
+is recorded rather than held by a row is a make target, and its last result is in
+``doc/runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - The empty step was decoded from the LX level. LX stays low for the few nanoseconds
+       that SN takes to open, so SN closed again at peak current and the inductor current
+       was trapped in SN, GA and SA. Nothing reached the storage.
+     - The empty detector is armed by LX rising through VST/2 in the same transfer and fires
+       when LX falls back through it, or after a 3 us timeout.
+     - ``transfer`` bench at 0.35, 0.7 and 1.2 V (``residual`` and ``eff`` rows), and the
+       ``sequence`` bench of ``odeph_ctrl``
+   * - DR-2
+     - high
+     - The raised turn-off trip hands the tail to the body diode, which lifts LX above VST
+       again. The comparator then turned the PMOS on a second time, and the late second
+       turn-off let 6.6 to 12 % of the charge flow back at 0.35 V.
+     - One turn-on per transfer, latched at the first turn-off decision and cleared in the
+       next energize.
+     - ``reverse`` row (``diode`` bench, every corner, 0.35, 0.7 and 1.2 V)
+   * - DR-3
+     - high
+     - The output PMOS's body diode is a vertical pnp to the substrate, so about half of its
+       current is lost to ground, which the MOS model returns to VST instead.
+     - The PMOS conducts within 5 ns of LX reaching VST, and every bench with the output
+       diode carries a pnpMPA sized from the PMOS drain area.
+     - ``diode`` and ``transfer`` benches print the pnp's collector charge (``qsub_pc``) and
+       the largest LX - VST (``dlx_max_mv``)
+   * - DR-4
+     - high
+     - At slow, R times C is 1.46 times typical, so the planned omega-tau of 0.3 became 0.44
+       and the capture row failed in about half of the mismatch seed sets.
+     - omega-tau of 0.21 at typical, falling trip at zero difference, hysteresis on the
+       rising side, late-trip budget of 7.6 mV at slow (see DR-15).
+     - ``capture`` row (slow, 30 samples, both ranges), ``peak`` bench prints ATT - V_D at
+       the PK fall (``dpk_mv``), ``delay`` bench prints the follower's time constant
+   * - DR-5
+     - high
+     - Benches ended before their last closure, which comes up to 1 ms after its peak, so
+       several figures had no value.
+     - Whole-harvester decks settle 3 ms with the source held, start at a current zero
+       crossing and stop 0.15 cycle after the last true peak.
+     - ``function_typ`` and ``function`` rows, and every post-processing step fails when a
+       transfer or a polarity is missing (``tests/test_measure.py``)
+   * - DR-6
+     - high
+     - POR waited for the bias to come within 20 % of its design value, which the slow and
+       fast corners never reach, and a VBE-scaled trip came within 60 mV of the slow
+       supply.
+     - POR releases once the start-up leg has cut off and VST has passed a VBE plus PTAT
+       trip near 2.1 V, after a delay of about 1 ms.
+     - ``refstart`` bench prints the trip and release time at every corner; ``startup`` row
+   * - DR-7
+     - medium
+     - The energize conduction loss was taken as (pi/4) R/Z0, half its real value.
+     - Loss budget corrected to (pi/2) R/Z0, 2.2 % per ohm.
+     - The model's synthetic LC test (not built yet, listed in ``signoff/pending``)
+   * - DR-8
+     - medium
+     - Opening the input switch at the end of a transfer cut the residual ring current, and
+       LIN rang to several volts and then below ground.
+     - The input switch that conducted stays closed onto its grounded terminal until the
+       next energize.
+     - ``make noderange`` (recorded run)
+   * - DR-9
+     - medium
+     - With the wrong phase after POR, a pause or a missed peak, the released terminal sat
+       on the clamp's junction below ground for up to half a cycle.
+     - A nanoamp below-ground sense on each terminal closes its clamp and swaps the phase
+       without a transfer. Energize aborts when ZC has not risen by the end of blanking.
+     - ``startup`` row, ``make pause`` (recorded run), ``sequence`` bench
+   * - DR-10
+     - low
+     - An RC energize timeout fell to 0.61 times its value at fast and raced the ZCD.
+     - Nominal timeout of at least 5 us, never under 3 us.
+     - ``make timeout`` at fast and slow (recorded run)
+   * - DR-11
+     - low
+     - The body-diode tail and the lower energy at a late closure were missing from the
+       energy budget.
+     - Both terms are in the budget and go into the model.
+     - ``pnet_035`` row from the model (not built yet, listed in ``signoff/pending``)
+   * - DR-12
+     - medium
+     - The rising terminal dips below ground at the end of a late energize, so an always
+       armed below-ground sense could swap the phase inside a transfer.
+     - The sense acts in the wait step only.
+     - ``function`` rows at 0.7 V and ``residual`` at 1.2 V, and the ``sequence`` bench
