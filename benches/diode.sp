@@ -80,5 +80,6 @@ let idle_na = -idle*1e9
 print idle_na
 let ipk_ma = ipk*1000
 print ipk_ma
+quit
 .endc
 .end

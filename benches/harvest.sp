@@ -4,7 +4,7 @@
 .param ipk={amp*twopi*freq*cpz/2}
 .param tstop={settle + 3.15/freq}
 .param apnp=100p ppnp=400u
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14
 .include spice/odeph.spice
 .include benches/parts.spice
 
@@ -13,15 +13,16 @@ Cpz pa pb {cpz}
 Ipz pb pz sin(0 {ipk} {freq} {settle} 0 0)
 Vsrc pz pa 0
 
-* storage, brought up fast so that POR starts the harvester
-Vst vst 0 pwl(0 0 100u {vdd})
+* storage, brought up fast so that POR starts the harvester from rest
+Vst vst 0 pwl(0 0 0.5u {vdd})
 
 .save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
-.tran {1m/freq} {tstop}
+.tran {1m/freq} {tstop} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
+quit
 .endc
 .end

@@ -4,7 +4,7 @@
 .param ipk={amp*twopi*freq*cpz/2}
 .param tstop={settle + 1.15/freq}
 .param apnp=100p ppnp=400u
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14
 .include spice/odeph.spice
 .include benches/parts.spice
 
@@ -14,10 +14,10 @@ Ipz pb pz sin(0 {ipk} {freq} {settle} 0 0)
 Vsrc pz pa 0
 
 * storage
-Vst vst 0 pwl(0 0 100u {vdd})
+Vst vst 0 pwl(0 0 0.5u {vdd})
 
 .save v(pa) v(pb) v(lin) v(lx) v(vst) v(xdut.zen)
-.tran {1m/freq} {tstop}
+.tran {1m/freq} {tstop} uic
 
 * windows from each energize to 50 us after
 .meas tran t_a when v(xdut.zen)='vdd/2' rise=1

@@ -1,7 +1,12 @@
 * ODEPH bench parts outside the IP: inductor, substrate pnp of the output PMOS, RANGE pin
 
-* inductor, 100 uH with 2 ohm
-Lext lin lmid 100u
+* Inductor, 100 uH with 2 ohm. It is modelled as a gyrator loaded by a capacitor, because the
+* tight charge and current tolerances that the nanoamp blocks need would otherwise force
+* picoampere accuracy on the inductor current and stall the time step. The state is 10 kV/A.
+.param gyr=1e-4
+Gind lin lmid lstate 0 {gyr}
+Gstate 0 lstate lin lmid {gyr}
+Cstate lstate 0 {100u*gyr*gyr}
 Rext lmid lx 2
 
 * body diode of the output PMOS to the substrate, sized from its drain area

@@ -6,7 +6,7 @@
 .param trestart={tpause + 20m}
 .param tstop={trestart + 1.15/freq}
 .param apnp=100p ppnp=400u
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14
 .include spice/odeph.spice
 .include benches/parts.spice
 
@@ -18,10 +18,10 @@ Bpz pb pz i=ipk*sin(twopi*freq*(time - settle))*(u(time - settle) - u(time - tpa
 Vsrc pz pa 0
 
 * storage
-Vst vst 0 pwl(0 0 100u {vdd})
+Vst vst 0 pwl(0 0 0.5u {vdd})
 
 .save v(pa) v(pb) v(lin) v(lx) v(vst) v(xdut.zen)
-.tran {1m/freq} {tstop}
+.tran {1m/freq} {tstop} uic
 
 * first transfer after the restart, and the lowest pad or inductor node from the pause on
 .meas tran t_first when v(xdut.zen)='vdd/2' rise=1 from={trestart}

@@ -9,7 +9,7 @@
 .param tpeak={settle + (twopi/2 - lag)/(twopi*freq)}
 .param tstop={tpeak + 0.25/freq}
 .param apnp=100p ppnp=400u
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14
 .include spice/odeph.spice
 .include benches/parts.spice
 
@@ -19,10 +19,10 @@ Bpz pb pz i=u(time - settle)*ipk*sin(twopi*freq*(time - settle) + lag)
 Vsrc pz pa 0
 
 * storage
-Vst vst 0 pwl(0 0 100u {vdd})
+Vst vst 0 pwl(0 0 0.5u {vdd})
 
 .save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(xdut.pk) v(xdut.vd) v(xdut.xpeak.att)
-.tran {1m/freq} {tstop}
+.tran {1m/freq} {tstop} uic
 
 * comparator overdrive at the detected peak
 .meas tran t_pkfall when v(xdut.pk)='vdd/2' fall=1 from={settle}
@@ -34,5 +34,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
+quit
 .endc
 .end

@@ -2,7 +2,7 @@
 .param vdd=3.0 hi=1
 .param cpz=20n
 .param apnp=100p ppnp=400u
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14
 .include spice/odeph.spice
 .include benches/parts.spice
 
@@ -10,10 +10,10 @@
 Cpz pa pb {cpz}
 
 * storage
-Vst vst 0 pwl(0 0 100u {vdd})
+Vst vst 0 pwl(0 0 0.5u {vdd})
 
 .save v(vst) i(vst)
-.tran 20u 30m
+.tran 20u 30m uic
 .meas tran ist avg i(vst) from=20m to=30m
 .meas tran iq_na param='-ist*1e9'
 .end

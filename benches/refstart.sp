@@ -56,6 +56,7 @@ if tlast lt 1e-3
 end
 let startup_ms = (tlast - 1e-3)*1e3
 print iref_na iq_ref_na startup_ms por_release_ms por_trip_v
+quit
 .endc
 
 .end

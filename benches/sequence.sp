@@ -94,5 +94,6 @@ print idle_na
 
 let seq_ok = (abs(t_energize_us - 2.2) lt 0.05)*(t_deenergize_ns gt 300)*(t_deenergize_ns lt 450)*(t_abort_ns gt 150)*(t_abort_ns lt 500)*(abs(n_phase - 3) lt 0.5)*(abs(n_rst - 4) lt 0.5)*(overlap_sasb_ns eq 0)*(t_bbm_ns gt 1)*end_ok
 print seq_ok
+quit
 .endc
 .end

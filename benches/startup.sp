@@ -4,7 +4,7 @@
 .param ipk={amp*twopi*freq*cpz/2}
 .param tstop={1m + 3/freq}
 .param apnp=100p ppnp=400u
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14
 .include spice/odeph.spice
 .include benches/parts.spice
 
@@ -17,11 +17,12 @@ Vsrc pz pa 0
 Vst vst 0 pwl(0 0 1m {vdd})
 
 .save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
-.tran {1m/freq} {tstop}
+.tran {1m/freq} {tstop} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
+quit
 .endc
 .end

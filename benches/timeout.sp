@@ -43,5 +43,6 @@ print t_empty_timeout_us
 meas tran rst_off when v(rst)=$&vhalf fall=1 td=$&sn_on
 let t_end_ns = (rst_off - sn_on)*1e9
 print t_end_ns
+quit
 .endc
 .end
