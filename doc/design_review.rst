@@ -101,3 +101,34 @@ is recorded rather than held by a row is a make target, and its last result is i
        armed below-ground sense could swap the phase inside a transfer.
      - The sense acts in the wait step only.
      - ``function`` rows at 0.7 V and ``residual`` at 1.2 V, and the ``sequence`` bench
+   * - DR-13
+     - high
+     - The output diode's turn-off comparator had no offset budget. A 5 mV offset across a
+       4 ohm PMOS moves a 1 mA trip by 1.25 mA, which can put the turn-off after the
+       current's zero crossing, and the reverse row runs corners without mismatch.
+     - The comparator's pair is sized for offset (40u/1u sense pair, 10u/1u mirror) and the
+       trip is raised to cover offset and delay, about 1.2 mA at slow and 3 mA at typical.
+     - ``reverse_mismatch`` row of the project's configuration (``diode`` bench, fast,
+       0.35 V, 10 samples)
+   * - DR-14
+     - medium
+     - On the low range at 1.2 V and 70 C the attenuator's pseudo-resistor sees up to
+       0.56 V for tens of milliseconds while ATT rises at only about 71 pA into its
+       capacitance. A leak of that order stops ATT early and the transfer starts well before
+       the peak. No row runs the low range above 0.35 V or hot.
+     - The pseudo-resistor leak at 0.56 V and 70 C must stay under 7 pA, a tenth of ATT's
+       slowest charging current.
+     - Leak of the four-device pseudo-resistor measured at fast, 70 C (see ``doc/runs.rst``).
+       The recorded low-range harvest run at 1.2 V, fast, 70 C with capture of both
+       polarities is not run yet and stands in ``signoff/pending``.
+   * - DR-15
+     - medium
+     - A peak bench that starts from zero at a source zero crossing reads high. In
+       continuous running every half cycle starts late by the previous closure's lag, so
+       the ratio is 2 cos(theta) / (1 + cos(theta)) and the allowed lag is 0.61 rad rather
+       than 0.64 rad (late-trip budget 7.6 mV rather than 8.3 mV at slow and 0.35 V).
+     - The ``peak`` bench starts its source 0.61 rad after the zero crossing with the piezo
+       at zero and sizes it so that the peak reached is amp. Capture is closure over that
+       peak. The budget uses 0.61 rad and 7.6 mV.
+     - ``capture`` row (``peak`` bench); ``tests/test_measure.py`` checks the closure
+       ratio from a known lag
