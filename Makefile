@@ -14,7 +14,7 @@ RANGE ?= hi
 AMP ?= 0.7
 HI = $(if $(filter hi,$(RANGE)),1,0)
 
-.PHONY: netlist sim mc test pytest signoff noderange pause timeout layout pex model kit args
+.PHONY: schematics netlist sim mc test pytest signoff noderange pause timeout layout pex model kit
 
 netlist: $(NETLISTS)
 
@@ -28,18 +28,28 @@ build/netlist/%.spice: xschem/%.sch | kit
 	  -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1 || true
 	@grep -q '^.subckt $* ' $@ 2>/dev/null || { echo "make: xschem wrote no subcircuit $* (see build/netlist/$*.log)" >&2; rm -f $@; exit 1; }
 
-# Parameters of the user targets, checked before anything runs
-args:
-	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "make: CORNER must be tt, ss or ff, not '$(CORNER)'" >&2; exit 2;; esac
-	@case "$(RANGE)" in hi|lo) ;; *) echo "make: RANGE must be hi or lo, not '$(RANGE)'" >&2; exit 2;; esac
-	@$(PYTHON) -c 'import sys; a = float(sys.argv[1]); sys.exit(0 if 0.35 <= a <= 1.2 else 1)' "$(AMP)" 2>/dev/null || \
-	  { echo "make: AMP must be a piezo peak from 0.35 to 1.2 V, not '$(AMP)'" >&2; exit 2; }
+# Schematics are placed from their device lists, the sequencer's list from its gate script
+schematics:
+	$(PYTHON) xschem/entry/ctrl.py xschem/entry/odeph_ctrl.dev
+	for cell in $(CELLS); do $(PYTHON) xschem/entry/place.py xschem/entry/$$cell.dev xschem; done
 
-sim: args netlist
+# Parameters of the user targets, checked before anything runs
+ifneq ($(filter sim mc noderange pause timeout,$(MAKECMDGOALS)),)
+  ifeq ($(filter $(CORNER),tt ss ff),)
+    $(error CORNER must be tt, ss or ff, not '$(CORNER)')
+  endif
+  ifeq ($(filter $(RANGE),hi lo),)
+    $(error RANGE must be hi or lo, not '$(RANGE)')
+  endif
+  ifneq ($(shell $(PYTHON) -c 'import sys; a = float(sys.argv[1]); print(int(0.35 <= a <= 1.2))' '$(AMP)' 2>/dev/null),1)
+    $(error AMP must be a piezo peak from 0.35 to 1.2 V, not '$(AMP)')
+  endif
+endif
+
+sim: netlist
 	signoff sim $(CONFIG) harvest --corner $(CORNER) --schematic --at amp=$(AMP),hi=$(HI)
 
-mc: CORNER = ss
-mc: args netlist
+mc: netlist
 	signoff sim $(CONFIG) peak --corner ss --schematic --samples 30 --at amp=$(AMP),hi=$(HI)
 
 pytest:
@@ -52,14 +62,14 @@ signoff: netlist
 test: pytest signoff
 
 # Recorded runs for the design-review findings that no row covers
-noderange: args netlist
+noderange: netlist
 	signoff sim $(CONFIG) noderange --corner $(CORNER) --schematic --at amp=$(AMP),hi=$(HI) | tee build/noderange-$(CORNER)-$(AMP).txt
 
-pause: args netlist
+pause: netlist
 	for resume in 1 -1; do signoff sim $(CONFIG) pause --corner $(CORNER) --schematic --at amp=$(AMP),hi=$(HI),resume=$$resume; done \
 	  | tee build/pause-$(CORNER)-$(AMP).txt
 
-timeout: args netlist
+timeout: netlist
 	signoff sim $(CONFIG) timeout --corner $(CORNER) --schematic | tee build/timeout-$(CORNER).txt
 
 layout pex:

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Placed by xschem/entry/place.py from xschem/entry/odeph_peak.dev; edit the device list, not this file} -200 -120 0 0 0.3 0.3 {}
 C {ipin.sym} -200 0 0 0 {name=p0 lab=PA}
 C {ipin.sym} -200 40 0 0 {name=p1 lab=PB}
 C {ipin.sym} -200 80 0 0 {name=p2 lab=RANGE}
