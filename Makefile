@@ -7,6 +7,7 @@ CELLS := odeph_ref odeph_peak odeph_zcd odeph_switch odeph_diode odeph_ctrl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/odeph.toml
+LONG := make/long.toml
 PYTHON ?= python3
 
 CORNER ?= tt
@@ -47,10 +48,10 @@ ifneq ($(filter sim mc noderange pause timeout,$(MAKECMDGOALS)),)
 endif
 
 sim: netlist
-	signoff sim $(CONFIG) harvest --corner $(CORNER) --schematic --at amp=$(AMP),hi=$(HI)
+	signoff sim $(LONG) harvest --corner $(CORNER) --schematic --at amp=$(AMP) --at hi=$(HI)
 
 mc: netlist
-	signoff sim $(CONFIG) peak --corner ss --schematic --samples 30 --at amp=$(AMP),hi=$(HI)
+	signoff sim $(LONG) peak --corner ss --schematic --samples 30 --at amp=$(AMP) --at hi=$(HI)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -63,10 +64,10 @@ test: pytest signoff
 
 # Recorded runs for the design-review findings that no row covers
 noderange: netlist
-	signoff sim $(CONFIG) noderange --corner $(CORNER) --schematic --at amp=$(AMP),hi=$(HI) | tee build/noderange-$(CORNER)-$(AMP).txt
+	signoff sim $(LONG) noderange --corner $(CORNER) --schematic --at amp=$(AMP) --at hi=$(HI) | tee build/noderange-$(CORNER)-$(AMP).txt
 
 pause: netlist
-	for resume in 1 -1; do signoff sim $(CONFIG) pause --corner $(CORNER) --schematic --at amp=$(AMP),hi=$(HI),resume=$$resume; done \
+	for resume in 1 -1; do signoff sim $(LONG) pause --corner $(CORNER) --schematic --at amp=$(AMP) --at hi=$(HI) --at resume=$$resume; done \
 	  | tee build/pause-$(CORNER)-$(AMP).txt
 
 timeout: netlist

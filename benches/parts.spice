@@ -9,9 +9,10 @@ Gstate 0 lstate lin lmid {gyr}
 Cstate lstate 0 {100u*gyr*gyr}
 Rext lmid lx 2
 
-* body diode of the output PMOS to the substrate, sized from its drain area
+* Body diode of the output PMOS to the substrate: the emitter is the drain area of its
+* 1000 um at 0.19 um, the collector the n-well around it.
 Vsub sub 0 0
-XQsub sub vst lx pnpMPA a={apnp} p={ppnp}
+XQsub sub vst lx pnpMPA a=190p p=1040u ac=1100p pc=214u
 
 * RANGE follows the storage through a tie resistor
 Erange rangeset 0 vst 0 {hi}

@@ -7,9 +7,8 @@
 .param lag=0.61
 .param ipk={amp*twopi*freq*cpz/(1 + cos(lag))}
 .param tpeak={settle + (twopi/2 - lag)/(twopi*freq)}
-.param tstop={tpeak + 0.25/freq}
-.param apnp=100p ppnp=400u
-.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14
+.param tstop={tpeak + 0.15/freq}
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2
 .include spice/odeph.spice
 .include benches/parts.spice
 
@@ -21,16 +20,27 @@ Vsrc pz pa 0
 * storage
 Vst vst 0 pwl(0 0 0.5u {vdd})
 
-.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(xdut.pk) v(xdut.vd) v(xdut.xpeak.att)
+.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(xdut.pk) v(xdut.vd) v(xdut.xpeak.att) v(pset)
 .tran {1m/freq} {tstop} uic
 
-* comparator overdrive at the detected peak
-.meas tran t_pkfall when v(xdut.pk)='vdd/2' fall=1 from={settle}
-.meas tran dpk find par('v(xdut.xpeak.att)-v(xdut.vd)') at=t_pkfall
-.meas tran dpk_mv param='dpk*1000'
+* settling time as a node, for the measure in the control block
+vset pset 0 {settle}
 
 .control
 run
+
+* comparator overdrive at the detected peak
+let begin = v(pset)[0]
+let vhalf = v(vst)[length(v(vst)) - 1]/2
+let t_pkfall = 0
+meas tran t_pkfall when v(xdut.pk)=$&vhalf fall=1 from=$&begin
+if t_pkfall > 0
+  let overdrive = v(xdut.xpeak.att) - v(xdut.vd)
+  meas tran dpk find overdrive at=$&t_pkfall
+  let dpk_mv = dpk*1000
+  print dpk_mv
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)

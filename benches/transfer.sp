@@ -3,8 +3,7 @@
 .param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=3m
 .param ipk={amp*twopi*freq*cpz/2}
 .param tstop={settle + 1.15/freq}
-.param apnp=100p ppnp=400u
-.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2
 .include spice/odeph.spice
 .include benches/parts.spice
 
@@ -16,17 +15,24 @@ Vsrc pz pa 0
 * storage
 Vst vst 0 pwl(0 0 0.5u {vdd})
 
-.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(lx) i(vsub)
+.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(lx) i(vsub) v(pset)
 .tran {1m/freq} {tstop} uic
 
-* substrate loss and LX overshoot of the output diode
-.meas tran qsub integ i(vsub) from={settle} to={tstop}
-.meas tran qsub_pc param='-qsub*1e12'
-.meas tran dlx_max max par('v(lx)-v(vst)') from={settle} to={tstop}
-.meas tran dlx_max_mv param='dlx_max*1000'
+* settling time as a node, for the measures in the control block
+vset pset 0 {settle}
 
 .control
 run
+
+* substrate loss and LX overshoot of the output diode
+let begin = v(pset)[0]
+meas tran qsub integ i(vsub) from=$&begin
+let qsub_pc = qsub*1e12
+let overshoot = v(lx) - v(vst)
+meas tran dlx_max max overshoot from=$&begin
+let dlx_max_mv = dlx_max*1000
+print qsub_pc dlx_max_mv
+
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
