@@ -76,19 +76,20 @@ is recorded rather than held by a row is a make target, and its last result is i
        LIN rang to several volts and then below ground.
      - The input switch that conducted stays closed onto its grounded terminal until the
        next energize.
-     - ``make noderange`` (recorded run)
+     - ``make noderange`` (recorded run, not made yet, listed in ``signoff/pending``)
    * - DR-9
      - medium
      - With the wrong phase after POR, a pause or a missed peak, the released terminal sat
        on the clamp's junction below ground for up to half a cycle.
      - A nanoamp below-ground sense on each terminal closes its clamp and swaps the phase
        without a transfer. Energize aborts when ZC has not risen by the end of blanking.
-     - ``startup`` row, ``make pause`` (recorded run), ``sequence`` bench
+     - ``startup`` row, ``make pause`` (recorded run, not made yet, listed in
+       ``signoff/pending``), ``sequence`` bench
    * - DR-10
      - low
      - An RC energize timeout fell to 0.61 times its value at fast and raced the ZCD.
      - Nominal timeout of at least 5 us, never under 3 us.
-     - ``make timeout`` at fast and slow (recorded run)
+     - ``make timeout`` at tt, ss and ff (recorded in ``doc/runs.rst``: 3.35 us at fast)
    * - DR-11
      - low
      - The body-diode tail and the lower energy at a late closure were missing from the
@@ -118,9 +119,9 @@ is recorded rather than held by a row is a make target, and its last result is i
        the peak. No row runs the low range above 0.35 V or hot.
      - The pseudo-resistor leak at 0.56 V and 70 C must stay under 7 pA, a tenth of ATT's
        slowest charging current.
-     - Leak of the four-device pseudo-resistor measured at fast, 70 C (see ``doc/runs.rst``).
-       The recorded low-range harvest run at 1.2 V, fast, 70 C with capture of both
-       polarities is not run yet and stands in ``signoff/pending``.
+     - ``att_leak`` row of the project's configuration (``attleak`` bench at fast, 4.6 pA,
+       see ``doc/runs.rst``). The recorded low-range harvest run at 1.2 V, fast, 70 C with
+       capture of both polarities is not made yet and stands in ``signoff/pending``.
    * - DR-15
      - medium
      - A peak bench that starts from zero at a source zero crossing reads high. In
