@@ -37,12 +37,12 @@ their reasons.
 
 | row | limit | figure at typical | run | status |
 | --- | --- | --- | --- | --- |
-| function_typ | at least 3 correct transfers of each polarity in three cycles, 0.7 V, tt | 3 | `signoff run`, harvest at tt | met |
-| function | the same at every corner | 3 at tt; ff stops with "timestep too small" at 9.3 ms | `signoff sim harvest --corner tt,ss,ff` | pending |
+| function_typ | at least 3 correct transfers of each polarity in three cycles, 0.7 V, tt | 3 | `signoff run`, harvest | met |
+| function | the same at every corner | 3 at tt and ss; ff stops with "timestep too small" at 9.3 ms | `signoff run`, harvest | pending (ff) |
 | eff | at least 50 % at 0.7 V, 3.0 V | 74.4 % | `signoff sim transfer --corner tt` | pending (capped in CI) |
-| pnet | at least 150 nW at 0.7 V, 3.0 V | 538 nW | `signoff sim harvest --corner tt` | pending (ff) |
+| pnet | at least 150 nW at 0.7 V, 3.0 V | 538 nW (496 nW at ss) | `signoff run`, harvest | pending (ff) |
 | iq | at most 30 nA, tt | 12.4 nA high range, 11.3 nA low range | `signoff run`, quiescent | met |
-| capture | at least 90 %, 0.35 V, ss, 30 samples | not judged; odeph_peak alone 91.2 % (high) and 96.2 % (low), worst of 30 at ss | peakdet block bench, 30 seeds at ss | pending |
+| capture | at least 90 %, 0.35 V, ss, 30 samples | 97.8 % at tt, high range, nominal; not judged at ss in CI; odeph_peak alone 91.2 % (high) and 96.2 % (low), worst of 30 at ss | `signoff sim peak --corner tt`; peakdet block bench, 30 seeds at ss | pending |
 | residual | at most 10 %, 0.35 to 1.2 V | 1.9 % at 0.7 V | `signoff sim transfer --corner tt` | pending (capped in CI) |
 | reverse | at most 2 %, 0.35 to 1.2 V | 1.48 % at 0.35 V, 0.12 % at 1.2 V | `signoff run`, diode | met |
 | startup | at most 2 cycles after the ramp, ss | not run in full | | pending |
