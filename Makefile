@@ -14,8 +14,11 @@ CORNER ?= tt
 RANGE ?= hi
 AMP ?= 0.7
 HI = $(if $(filter hi,$(RANGE)),1,0)
+# The corner's own supply, passed so that rows which differ only in a default share one run
+VDD = $(if $(filter ss,$(CORNER)),2.5,$(if $(filter ff,$(CORNER)),3.3,3.0))
+CROSSINGS := make/crossings.toml
 
-.PHONY: schematics netlist sim mc test pytest signoff noderange pause timeout layout pex model kit
+.PHONY: schematics netlist sim mc test pytest signoff noderange pause timeout rangechange lowrange tolerance crossings layout pex model kit
 
 netlist: $(NETLISTS)
 
@@ -35,7 +38,7 @@ schematics:
 	for cell in $(CELLS); do $(PYTHON) xschem/entry/place.py xschem/entry/$$cell.dev xschem; done
 
 # Parameters of the user targets, checked before anything runs
-ifneq ($(filter sim mc noderange pause timeout,$(MAKECMDGOALS)),)
+ifneq ($(filter sim mc noderange pause timeout rangechange tolerance,$(MAKECMDGOALS)),)
   ifeq ($(filter $(CORNER),tt ss ff),)
     $(error CORNER must be tt, ss or ff, not '$(CORNER)')
   endif
@@ -48,7 +51,7 @@ ifneq ($(filter sim mc noderange pause timeout,$(MAKECMDGOALS)),)
 endif
 
 sim: netlist
-	signoff sim $(LONG) harvest --corner $(CORNER) --schematic --at amp=$(AMP) --at hi=$(HI)
+	signoff sim $(LONG) harvest --corner $(CORNER) --schematic --at amp=$(AMP) --at hi=$(HI) --at vdd=$(VDD)
 
 mc: netlist
 	signoff sim $(LONG) peak --corner ss --schematic --samples 30 --at amp=$(AMP) --at hi=$(HI)
@@ -64,14 +67,39 @@ test: pytest signoff
 
 # Recorded runs for the design-review findings that no row covers
 noderange: netlist
-	signoff sim $(LONG) noderange --corner $(CORNER) --schematic --at amp=$(AMP) --at hi=$(HI) | tee build/noderange-$(CORNER)-$(AMP).txt
+	signoff sim $(LONG) noderange --corner $(CORNER) --schematic --at amp=$(AMP) --at hi=$(HI) --at vdd=$(VDD) \
+	  | tee build/noderange-$(CORNER)-$(AMP).txt
 
 pause: netlist
-	for resume in 1 -1; do signoff sim $(LONG) pause --corner $(CORNER) --schematic --at amp=$(AMP) --at hi=$(HI) --at resume=$$resume; done \
-	  | tee build/pause-$(CORNER)-$(AMP).txt
+	for resume in 1 -1; do signoff sim $(LONG) pause --corner $(CORNER) --schematic --at amp=$(AMP) --at hi=$(HI) --at vdd=$(VDD) \
+	  --at resume=$$resume; done | tee build/pause-$(CORNER)-$(AMP).txt
 
 timeout: netlist
 	signoff sim $(CONFIG) timeout --corner $(CORNER) --schematic | tee build/timeout-$(CORNER).txt
+
+rangechange: netlist
+	signoff sim $(LONG) rangechange --corner $(CORNER) --schematic --at amp=$(AMP) --at hi=$(HI) --at vdd=$(VDD) \
+	  | tee build/rangechange-$(CORNER)-$(AMP)-$(RANGE).txt
+
+# The low range at its largest swing, fast and hot, where the attenuator's leak is largest
+lowrange: netlist
+	signoff sim $(LONG) harvest --corner ff --schematic --at amp=1.2 --at hi=0 --at vdd=3.3 | tee build/lowrange.txt
+
+# The transfer bench as signed off and with reltol, abstol, vntol and chgtol ten times tighter
+TOLERANCE := make/tolerance.toml
+tolerance: netlist
+	@mkdir -p build/tolerance
+	$(PYTHON) make/tighten.py benches/transfer.sp build/tolerance/transfer.sp
+	for amp in 0.35 0.7; do \
+	  signoff sim $(LONG) transfer --corner $(CORNER) --schematic --at amp=$$amp --at hi=1 --at vdd=$(VDD); \
+	  signoff sim $(TOLERANCE) tight --corner $(CORNER) --schematic --at amp=$$amp --at hi=1 --at vdd=$(VDD); \
+	done 2>&1 | tee build/tolerance-$(CORNER).txt
+
+# Each block's shortest bench once at the crossings of the specification's ranges
+CROSSING_BENCHES := refstart delay peakdet diode energize sequence
+crossings: netlist
+	for corner in ss ff_low ff_wcs ss_bcs; do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner --schematic || true; done; done 2>&1 | tee build/crossings.txt
 
 layout pex:
 	@echo "make: $@ is not built yet (the drawn core comes with corners and mismatch)" >&2; exit 2

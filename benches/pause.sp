@@ -8,6 +8,7 @@
 .options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2
 .include spice/odeph.spice
 .include benches/parts.spice
+Vrange rangesel 0 {hi}
 
 * Piezo: one and a half cycles, a pause at a current zero with the terminals left where they
 * were, then the source resumes with the sign of resume.
@@ -19,15 +20,18 @@ Vsrc pz pa 0
 * storage
 Vst vst 0 pwl(0 0 0.5u {vdd})
 
-.save v(pa) v(pb) v(lin) v(lx) v(vst) v(xdut.zen)
+.save v(pa) v(pb) i(vsrc) v(lin) v(lx) v(vst) v(xdut.zen)
 .tran {1m/freq} {tstop} uic
 
-* first transfer after the restart, and the lowest pad or inductor node from the pause on
+* first transfer after the restart
 .meas tran t_first when v(xdut.zen)='vdd/2' rise=1 from={trestart}
 .meas tran first_ms param='(t_first - trestart)*1000'
-.meas tran pa_min min v(pa) from={tpause} to={tstop}
-.meas tran pb_min min v(pb) from={tpause} to={tstop}
-.meas tran lin_min min v(lin) from={tpause} to={tstop}
-.meas tran lx_min min v(lx) from={tpause} to={tstop}
-.meas tran node_min_mv param='1000*min(min(pa_min, pb_min), min(lin_min, lx_min))'
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata nodes.txt v(pa) v(pb) i(vsrc) v(lin) v(lx) v(vst)
+quit
+.endc
 .end

@@ -1,4 +1,4 @@
-* ODEPH peak: whole harvester, one half cycle, closure voltage over the true peak
+* ODEPH peak: capture path alone, one half cycle, closure voltage over the true peak
 .param vdd=3.0 amp=0.35 hi=1
 .param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=3m
 
@@ -8,9 +8,24 @@
 .param ipk={amp*twopi*freq*cpz/(1 + cos(lag))}
 .param tpeak={settle + (twopi/2 - lag)/(twopi*freq)}
 .param tstop={tpeak + 0.15/freq}
-.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2
-.include spice/odeph.spice
-.include benches/parts.spice
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14
+
+* Closure is set by the reference, the peak detector, the sequencer and SA's driver. The
+* energy path is left out: with ZC held low by the current-peak detector's parked output, the
+* energize aborts after its blanking, once the closure has been taken.
+.subckt capture PA PB LIN LX VST GND RANGE
+xref VST GND VBP VBN POR odeph_ref
+xpeak PA PB RANGE RST VBP VBN VD VD PK VST GND odeph_peak
+xsw PA PB LIN LX SA SB GA GB SN VBP VBN BGA BGB VST GND odeph_switch
+xctrl PK ZC LX BGA BGB POR SA SB GA GB SN ZEN RST VST GND odeph_ctrl
+rzc ZC GND 1k
+.ends capture
+
+* RANGE follows the storage through a tie resistor
+Erange rangeset 0 vst 0 {hi}
+Rrange rangeset range 10k
+
+xdut pa pb lin lx vst 0 range capture
 
 * piezo
 Cpz pa pb {cpz}

@@ -4,6 +4,7 @@
 .options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2
 .include spice/odeph.spice
 .include benches/parts.spice
+Vrange rangesel 0 {hi}
 
 * piezo at rest
 Cpz pa pb {cpz}

@@ -6,6 +6,7 @@
 .options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2
 .include spice/odeph.spice
 .include benches/parts.spice
+Vrange rangesel 0 {hi}
 
 * piezo
 Cpz pa pb {cpz}
@@ -15,7 +16,7 @@ Vsrc pz pa 0
 * storage
 Vst vst 0 pwl(0 0 0.5u {vdd})
 
-.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(lx) i(vsub) v(pset)
+.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) i(lind) v(lx) i(vsub) v(pset)
 .tran {1m/freq} {tstop} uic
 
 * settling time as a node, for the measures in the control block
@@ -35,7 +36,7 @@ print qsub_pc dlx_max_mv
 
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen)
+wrdata waves.txt v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) i(lind)
 quit
 .endc
 .end

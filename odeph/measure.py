@@ -3,7 +3,8 @@
 A bench writes one table with ngspice's wrdata (wr_singlescale, wr_vecnames) holding the
 columns below, in this order. Each transfer starts when the energize command ZEN rises and
 its energizing ends when ZEN falls. The piezo voltage is v(pa) - v(pb), and its sign at the
-start of a transfer gives the polarity (A when PA rose).
+start of a transfer gives the polarity (A when PA rose). The inductor current is positive from
+LIN to LX, which is its direction in both phases.
 """
 
 import argparse
@@ -17,12 +18,21 @@ import numpy as np
 from . import C_PIEZO
 
 COLUMNS = ("time", "v(pa)", "v(pb)", "i(vsrc)", "v(vst)", "i(vst)", "v(xdut.zen)")
+INDUCTOR = "i(lind)"
 WAVES = "waves.txt"
+NODES = "nodes.txt"
 
-# Energy window around a transfer: it starts before ZEN so that the break-before-make edges
-# are counted, and ends after the empty and end steps (3 us timeout at most, then 100 ns).
+# Charge window of a transfer's own action, for the correct-transfer test: from just before ZEN
+# (break-before-make) to after the empty and end steps (3 us timeout at most, then 100 ns).
 WINDOW_BEFORE = 0.5e-6
 WINDOW_AFTER = 10e-6
+
+# A transfer's energy is counted over its whole half cycle, from HALF_AFTER after the previous
+# transfer's energize to HALF_AFTER after its own, so that detection costs milliseconds earlier
+# count too. The no-vibration quiescent is taken from the storage power over the last QUIET
+# seconds before the source starts, and added back.
+HALF_AFTER = 50e-6
+QUIET = 0.5e-3
 
 # Correct transfer bounds, as fractions of the half cycle's true peak
 CLOSE_MIN = 0.8
@@ -41,6 +51,7 @@ class Waves:
     storage_v: np.ndarray
     storage_i: np.ndarray
     zen: np.ndarray
+    inductor: np.ndarray = None
 
 
 @dataclass
@@ -53,6 +64,8 @@ class Transfer:
     residual_v: float
     energy_j: float
     charge_c: float
+    half_start: float
+    half_stop: float
 
     @property
     def capture(self):
@@ -72,25 +85,29 @@ class Transfer:
 
 
 def read(path):
-    """The table a bench wrote. A missing, short or garbled file raises MeasureError."""
+    """The table a bench wrote, with or without the inductor current as a last column.
+
+    A missing, short or garbled file raises MeasureError.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file; the bench wrote no waveforms")
     with open(path) as handle:
-        header = handle.readline().split()
-        if tuple(header) != COLUMNS:
-            raise MeasureError(f"{path}: columns {header}, expected {list(COLUMNS)}")
+        header = tuple(handle.readline().split())
+        if header not in (COLUMNS, COLUMNS + (INDUCTOR,)):
+            raise MeasureError(f"{path}: columns {list(header)}, expected {list(COLUMNS)} and optionally {INDUCTOR}")
         try:
             table = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise MeasureError(f"{path}: unreadable line ({error})") from None
-    if table.shape[0] < 10 or table.shape[1] != len(COLUMNS):
+    if table.shape[0] < 10 or table.shape[1] != len(header):
         raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not a number")
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    return Waves(time, table[:, 1] - table[:, 2], table[:, 3], table[:, 4], table[:, 5], table[:, 6])
+    inductor = table[:, 7] if len(header) > len(COLUMNS) else None
+    return Waves(time, table[:, 1] - table[:, 2], table[:, 3], table[:, 4], table[:, 5], table[:, 6], inductor)
 
 
 def edges(time, signal, threshold, rising):
@@ -132,42 +149,80 @@ def true_peak(waves, begin, closure, sign):
     return max(reached, onward)
 
 
-def transfers(waves):
-    """Every transfer in the run, in order."""
+def source_start(waves):
+    """Time at which the piezo source starts to run."""
+    scale = float(np.max(np.abs(waves.source)))
+    if scale <= 0:
+        raise MeasureError("the piezo source never runs")
+    return float(waves.time[np.flatnonzero(np.abs(waves.source) > 1e-3 * scale)[0]])
+
+
+def quiescent_power(waves):
+    """Storage power drawn with no vibration, over the last QUIET seconds before the source starts."""
+    stop = source_start(waves)
+    if stop - QUIET < waves.time[0]:
+        raise MeasureError(f"the source starts {stop * 1e3:.3f} ms into the run, before a {QUIET * 1e3:g} ms quiet window")
+    return -integral(waves.time, waves.storage_v * waves.storage_i, stop - QUIET, stop) / QUIET
+
+
+def delivered(waves, stop):
+    """Energy that the inductor brings to the storage from the end of energize until it is empty."""
+    if waves.inductor is None:
+        raise MeasureError(f"the run has no {INDUCTOR} column")
+    after = np.flatnonzero(waves.time > stop)
+    empty = after[waves.inductor[after] <= 0]
+    if len(empty) == 0:
+        raise MeasureError(f"the inductor never empties after {stop * 1e3:.4f} ms")
+    until = float(waves.time[empty[0]])
+    return integral(waves.time, np.maximum(waves.inductor, 0) * waves.storage_v, stop, until)
+
+
+def transfers(waves, quiescent=None):
+    """Every transfer in the run, in order.
+
+    Energies over whole half cycles need the no-vibration quiescent power, which is added back.
+    Without it (runs with no quiet start) a transfer carries no energy.
+    """
     threshold = waves.storage_v / 2
     starts = edges(waves.time, waves.zen, threshold, True)
     stops = edges(waves.time, waves.zen, threshold, False)
-    found, after = [], waves.time[0]
+    found, after, half_start = [], waves.time[0], None
     for start in starts:
         later = stops[stops > start]
         if len(later) == 0:
             raise MeasureError(f"energize from {start * 1e3:.4f} ms never ends")
         stop = later[0]
+        half_stop = stop + HALF_AFTER
+        if half_start is None:
+            half_start = source_start(waves)
         piezo = value_at(waves, waves.piezo, start)
         sign = 1.0 if piezo >= 0 else -1.0
         # The half cycle begins where this polarity last left zero, and never before the last transfer.
         resting = np.flatnonzero((waves.time < start) & (sign * waves.piezo <= 0))
         begin = max(after, waves.time[resting[-1]] if len(resting) else waves.time[0])
         window = (start - WINDOW_BEFORE, min(start + WINDOW_AFTER, waves.time[-1]))
+        energy = None
+        if quiescent is not None:
+            if half_stop > waves.time[-1]:
+                raise MeasureError(f"the run ends within {HALF_AFTER * 1e6:g} us of the energize at {start * 1e3:.4f} ms")
+            energy = integral(waves.time, waves.storage_v * waves.storage_i, half_start, half_stop)
+            energy += quiescent * (half_stop - half_start)
         found.append(Transfer(
             start=start, stop=stop, polarity="A" if sign > 0 else "B",
             closure_v=abs(piezo),
             peak_v=true_peak(waves, begin, start, sign),
             residual_v=sign * value_at(waves, waves.piezo, stop),
-            energy_j=integral(waves.time, waves.storage_v * waves.storage_i, *window),
-            charge_c=integral(waves.time, waves.storage_i, *window)))
-        after = window[1]
+            energy_j=energy,
+            charge_c=integral(waves.time, waves.storage_i, *window),
+            half_start=half_start, half_stop=half_stop))
+        after, half_start = window[1], half_stop
     return found
 
 
 def source_cycles(waves):
     """Start times of the source's whole cycles (its current's upward zero crossings) and the period."""
     zero = np.zeros_like(waves.source)
-    scale = float(np.max(np.abs(waves.source)))
-    if scale <= 0:
-        raise MeasureError("the piezo source never runs")
-    running = np.flatnonzero(np.abs(waves.source) > 1e-3 * scale)
-    first = waves.time[running[0]]
+    first = source_start(waves)
     ups = edges(waves.time, waves.source, zero, True)
     ups = np.concatenate(([first], ups[ups > first + 1e-9]))
     if len(ups) < 2:
@@ -187,10 +242,14 @@ def worse(found, figure, pick):
 
 
 def transfer_figures(waves):
-    found = transfers(waves)
+    """Efficiency over whole half cycles, residual, and the fixed cost of a half cycle, worse polarity."""
+    quiescent = quiescent_power(waves)
+    found = transfers(waves, quiescent)
     return {
         "eff_pct": 100 * worse(found, lambda t: t.efficiency, min),
         "residual_pct": 100 * worse(found, lambda t: t.residual, max),
+        "fixed_nj": 1e9 * worse(found, lambda t: delivered(waves, t.stop) - t.energy_j, max),
+        "quiescent_nw": 1e9 * quiescent,
         "n_transfers": len(found),
     }
 
@@ -209,8 +268,9 @@ def harvest_figures(waves, cycles=3):
     for transfer in found:
         counts[transfer.polarity] += transfer.correct
     power = integral(waves.time, waves.storage_v * waves.storage_i, start, min(stop, waves.time[-1])) / (stop - start)
+    captures = {polarity: min((t.capture for t in found if t.polarity == polarity), default=0.0) for polarity in "AB"}
     return {"transfers": min(counts.values()), "transfers_a": counts["A"], "transfers_b": counts["B"],
-            "pnet_nw": power * 1e9}
+            "capture_a_pct": 100 * captures["A"], "capture_b_pct": 100 * captures["B"], "pnet_nw": power * 1e9}
 
 
 def peak_figures(waves):
@@ -235,21 +295,77 @@ def startup_figures(waves):
     raise MeasureError("no correct transfer in the run")
 
 
+RANGE_COLUMNS = ("time", "v(pa)", "v(pb)", "i(vsrc)", "v(lin)", "v(lx)", "v(vst)")
+RANGE_NODES = ("pa", "pb", "lin", "lx")
+RANGE_BELOW = -0.05
+RANGE_ABOVE = 0.3
+
+
+def read_range(path):
+    """Node voltages of a node-range table (RANGE_COLUMNS), as a dict of arrays."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file; the bench wrote no waveforms")
+    with open(path) as handle:
+        header = tuple(handle.readline().split())
+        if header != RANGE_COLUMNS:
+            raise MeasureError(f"{path}: columns {list(header)}, expected {list(RANGE_COLUMNS)}")
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable line ({error})") from None
+    if table.shape[0] < 10 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, or a value that is not a number")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name[2:-1] if name.endswith(")") else name: table[:, index] for index, name in enumerate(header)}
+
+
+def excursions(time, margin):
+    """Start and end times of the stretches where margin is negative (interpolated)."""
+    zero = np.zeros_like(margin)
+    leave = list(edges(time, margin, zero, False))
+    back = list(edges(time, margin, zero, True))
+    if margin[0] < 0:
+        leave.insert(0, time[0])
+    if margin[-1] < 0:
+        back.append(time[-1])
+    return list(zip(leave, back))
+
+
+def range_figures(nodes):
+    """Extremes of the pads and the inductor ends from the source start on, and the longest
+    stretch that any of them spends below RANGE_BELOW or above VST + RANGE_ABOVE."""
+    scale = float(np.max(np.abs(nodes["vsrc"])))
+    if scale <= 0:
+        raise MeasureError("the piezo source never runs")
+    begin = np.flatnonzero(np.abs(nodes["vsrc"]) > 1e-3 * scale)[0]
+    time, storage = nodes["time"][begin:], nodes["vst"][begin:]
+    figures, longest = {}, 0.0
+    for name in RANGE_NODES:
+        voltage = nodes[name][begin:]
+        figures[f"{name}_min_mv"] = 1e3 * float(np.min(voltage))
+        figures[f"{name}_over_mv"] = 1e3 * float(np.max(voltage - storage))
+        margin = np.minimum(voltage - RANGE_BELOW, storage + RANGE_ABOVE - voltage)
+        for start, stop in excursions(time, margin):
+            longest = max(longest, stop - start)
+    figures["node_min_mv"] = min(figures[f"{name}_min_mv"] for name in RANGE_NODES)
+    figures["node_over_mv"] = max(figures[f"{name}_over_mv"] for name in RANGE_NODES)
+    figures["out_ns"] = 1e9 * longest
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m odeph.measure", description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=("harvest", "transfer", "peak", "startup"))
+    parser.add_argument("bench", choices=("harvest", "transfer", "peak", "startup", "noderange"))
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        waves = read(os.path.join(args.folder, WAVES))
-        if args.bench == "harvest":
-            figures = harvest_figures(waves)
-        elif args.bench == "transfer":
-            figures = transfer_figures(waves)
-        elif args.bench == "startup":
-            figures = startup_figures(waves)
+        if args.bench == "noderange":
+            figures = range_figures(read_range(os.path.join(args.folder, NODES)))
         else:
-            figures = peak_figures(waves)
+            waves = read(os.path.join(args.folder, WAVES))
+            figures = {"harvest": harvest_figures, "transfer": transfer_figures, "startup": startup_figures,
+                       "peak": peak_figures}[args.bench](waves)
     except MeasureError as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1

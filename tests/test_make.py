@@ -23,6 +23,8 @@ def make(tmp_path, *words, **environment):
     (("sim", "AMP=0.2"), "AMP must be a piezo peak from 0.35 to 1.2 V"),
     (("mc", "AMP=volts"), "AMP must be a piezo peak from 0.35 to 1.2 V"),
     (("noderange", "CORNER=typ"), "CORNER must be tt, ss or ff"),
+    (("rangechange", "RANGE=both"), "RANGE must be hi or lo"),
+    (("tolerance", "CORNER=slow"), "CORNER must be tt, ss or ff"),
 ])
 def test_bad_parameters_stop_before_anything_runs(tmp_path, words, says):
     done, copy = make(tmp_path, *words)

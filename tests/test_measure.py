@@ -16,7 +16,7 @@ def figures(tmp_path, halves, **options):
 
 def test_transfer_known_answer(tmp_path):
     waves, known, _ = figures(tmp_path, [lc.HalfCycle(0.30, 0.72, 0.03), lc.HalfCycle(0.40, 0.64, 0.07)])
-    found = measure.transfers(waves)
+    found = measure.transfers(waves, measure.quiescent_power(waves))
     assert [t.polarity for t in found] == ["A", "B"]
     for transfer, truth in zip(found, known):
         assert transfer.closure_v == pytest.approx(truth["closure_v"], rel=2e-3)
@@ -39,10 +39,52 @@ def test_transfer_worse_polarity_in_both_orders(tmp_path):
 
 def test_lc_quarter_wave_is_the_whole_closure_energy(tmp_path):
     waves, known, _ = figures(tmp_path, [lc.HalfCycle(0.2, 1.0, 0.0), lc.HalfCycle(0.2, 1.0, 0.0)])
-    found = measure.transfers(waves)
+    found = measure.transfers(waves, measure.quiescent_power(waves))
     energy = 0.5 * 20e-9 * known[0]["closure_v"] ** 2
     assert found[0].energy_j == pytest.approx(energy, rel=3e-3)
     assert found[0].stop - found[0].start == pytest.approx(0.5 * math.pi * math.sqrt(100e-6 * 20e-9), abs=10e-9)
+
+
+def test_cost_far_from_energize_counts(tmp_path):
+    # The inductor brings 0.72 of the closure energy plus 0.6 nJ, and 0.6 nJ goes 2 ms before
+    # closure (detection): the half cycle keeps 0.72, and its fixed cost reads 0.6 nJ.
+    halves = [lc.HalfCycle(0.3, 0.72, 0.03, cost=0.6e-9), lc.HalfCycle(0.3, 0.72, 0.03, cost=0.2e-9, cost_lead=4e-3)]
+    waves, known, _ = figures(tmp_path, halves)
+    result = measure.transfer_figures(waves)
+    assert result["eff_pct"] == pytest.approx(72.0, abs=0.05)
+    assert result["fixed_nj"] == pytest.approx(0.6, abs=0.005)
+    # A window around energize alone would miss the cost and read 0.6 nJ high.
+    first = measure.transfers(waves, measure.quiescent_power(waves))[0]
+    window = measure.integral(waves.time, waves.storage_v * waves.storage_i, first.start - 0.5e-6, first.start + 10e-6)
+    assert window - 0.72 * 0.5 * 20e-9 * known[0]["closure_v"] ** 2 == pytest.approx(0.6e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("quiescent", [5e-9, 200e-9])
+def test_quiescent_is_added_back(tmp_path, quiescent):
+    waves, _, _ = figures(tmp_path, [lc.HalfCycle(0.3, 0.70, 0.03), lc.HalfCycle(0.3, 0.66, 0.03)], quiescent=quiescent)
+    result = measure.transfer_figures(waves)
+    assert result["quiescent_nw"] == pytest.approx(quiescent * 3.0 * 1e9, rel=1e-3)
+    assert result["eff_pct"] == pytest.approx(66.0, abs=0.05)
+
+
+def test_fixed_cost_of_the_worse_polarity_in_both_orders(tmp_path):
+    for costs in ((0.3e-9, 0.9e-9), (0.9e-9, 0.3e-9)):
+        halves = [lc.HalfCycle(0.3, 0.7, 0.03, cost=cost) for cost in costs]
+        waves, _, _ = figures(tmp_path, halves)
+        assert measure.transfer_figures(waves)["fixed_nj"] == pytest.approx(0.9, abs=0.005)
+
+
+def test_transfer_needs_the_inductor_current(tmp_path):
+    table, _, _ = lc.run([lc.HalfCycle(), lc.HalfCycle()])
+    waves = measure.read(lc.write(tmp_path / "waves.txt", table[:, :-1], columns=measure.COLUMNS))
+    with pytest.raises(MeasureError, match="no i\\(lind\\) column"):
+        measure.transfer_figures(waves)
+
+
+def test_transfer_needs_a_quiet_start(tmp_path):
+    waves, _, _ = figures(tmp_path, [lc.HalfCycle(), lc.HalfCycle()], settle=0.2e-3)
+    with pytest.raises(MeasureError, match="quiet window"):
+        measure.transfer_figures(waves)
 
 
 def test_storage_sign_is_not_swapped(tmp_path):
@@ -86,6 +128,9 @@ def test_harvest_weaker_polarity_in_both_orders(tmp_path, late):
     result = measure.harvest_figures(waves)
     assert result["transfers"] == 2
     assert (result["transfers_a"], result["transfers_b"]) == ((2, 3) if late == 0 else (3, 2))
+    low, high = ("capture_a_pct", "capture_b_pct") if late == 0 else ("capture_b_pct", "capture_a_pct")
+    assert result[low] == pytest.approx(100 * (1 + math.cos(1.4)) / 2, abs=3)
+    assert result[high] > 95
 
 
 def test_high_residual_is_not_correct(tmp_path):
@@ -108,7 +153,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_wrong_columns_fail(tmp_path):
     table, _, _ = lc.run([lc.HalfCycle()])
-    path = lc.write(tmp_path / "waves.txt", table, columns=measure.COLUMNS[:-1] + ("v(xdut.sn)",))
+    path = lc.write(tmp_path / "waves.txt", table, columns=measure.COLUMNS[:-1] + ("v(xdut.sn)", measure.INDUCTOR))
     with pytest.raises(MeasureError, match="columns"):
         measure.read(path)
 
@@ -150,3 +195,64 @@ def test_startup_cycles(tmp_path):
     waves = measure.read(lc.write(tmp_path / "waves.txt", table))
     result = measure.startup_figures(waves)
     assert result["first_cycles"] == pytest.approx((known[0]["stop"] - 1e-3) * 100, rel=1e-3)
+
+
+def range_table(time, pa, pb, lin, lx, vdd=3.0, start=0.0):
+    source = np.where(time >= start, 1e-6, 0.0)
+    return np.column_stack([time, pa, pb, source, lin, lx, np.full_like(time, vdd)])
+
+
+def write_range(path, table):
+    return lc.write(path, table, columns=measure.RANGE_COLUMNS)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_node_range_longest_excursion_in_both_orders(tmp_path, order):
+    # LIN dips to -0.2 V in a 4 ns triangle (2 ns of it below -50 mV at 1.25 ns ... 2.75 ns);
+    # LX sits 0.5 V above the storage for 40 ns. Swapping which comes first changes nothing.
+    time = np.arange(0, 2e-6, 0.5e-9)
+    lin = np.zeros_like(time)
+    lx = np.zeros_like(time)
+    first, second = (0.5e-6, 1.2e-6) if order == 0 else (1.2e-6, 0.5e-6)
+    dip = np.abs(time - first) < 2e-9
+    lin[dip] = -0.2 * (1 - np.abs(time[dip] - first) / 2e-9)
+    lx[(time >= second) & (time < second + 40e-9)] = 3.5
+    table = range_table(time, np.zeros_like(time), np.zeros_like(time), lin, lx)
+    figures = measure.range_figures(measure.read_range(write_range(tmp_path / "nodes.txt", table)))
+    assert figures["lin_min_mv"] == pytest.approx(-200, abs=1)
+    assert figures["lx_over_mv"] == pytest.approx(500, abs=1)
+    assert figures["node_min_mv"] == pytest.approx(-200, abs=1)
+    assert figures["out_ns"] == pytest.approx(40.5, abs=1)
+
+
+def test_node_range_short_dip_alone(tmp_path):
+    time = np.arange(0, 2e-6, 0.5e-9)
+    pb = np.where(np.abs(time - 1e-6) < 2e-9, -0.2 * (1 - np.abs(time - 1e-6) / 2e-9), 0.0)
+    table = range_table(time, np.zeros_like(time), pb, np.zeros_like(time), np.zeros_like(time))
+    figures = measure.range_figures(measure.read_range(write_range(tmp_path / "nodes.txt", table)))
+    # below -50 mV from 1.5 ns before the bottom to 1.5 ns after it
+    assert figures["out_ns"] == pytest.approx(3.0, abs=0.05)
+    assert figures["pb_min_mv"] == pytest.approx(-200, abs=1)
+
+
+def test_node_range_ignores_the_time_before_the_source(tmp_path):
+    time = np.arange(0, 2e-6, 0.5e-9)
+    pa = np.where(time < 0.5e-6, -0.4, 0.0)
+    table = range_table(time, pa, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time), start=0.6e-6)
+    figures = measure.range_figures(measure.read_range(write_range(tmp_path / "nodes.txt", table)))
+    assert figures["out_ns"] == 0
+    assert figures["node_min_mv"] == 0
+
+
+def test_node_range_bad_input_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.read_range(tmp_path / "nodes.txt")
+    time = np.arange(0, 1e-6, 1e-9)
+    table = range_table(time, *(np.zeros_like(time),) * 4)
+    path = lc.write(tmp_path / "nodes.txt", table, columns=measure.RANGE_COLUMNS[:-1] + ("v(vdd)",))
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_range(path)
+    path = write_range(tmp_path / "nodes.txt", table)
+    path.write_text(path.read_text().replace("e-0", "e-x", 3))
+    with pytest.raises(MeasureError):
+        measure.read_range(path)
