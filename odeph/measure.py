@@ -178,7 +178,7 @@ def delivered(waves, stop):
 
 
 def transfers(waves, quiescent=None):
-    """Every transfer in the run, in order.
+    """Every transfer of the vibration, in order (an energize before the source starts is not one).
 
     Energies over whole half cycles need the no-vibration quiescent power, which is added back.
     Without it (runs with no quiet start) a transfer carries no energy.
@@ -187,7 +187,7 @@ def transfers(waves, quiescent=None):
     starts = edges(waves.time, waves.zen, threshold, True)
     stops = edges(waves.time, waves.zen, threshold, False)
     found, after, half_start = [], waves.time[0], None
-    for start in starts:
+    for start in starts[starts >= source_start(waves)]:
         later = stops[stops > start]
         if len(later) == 0:
             raise MeasureError(f"energize from {start * 1e3:.4f} ms never ends")
@@ -241,11 +241,18 @@ def worse(found, figure, pick):
     return pick(pick(values) for values in by_polarity.values())
 
 
+def early_energizes(waves):
+    """Energize pulses that start before the source does, with the piezo at rest."""
+    starts = edges(waves.time, waves.zen, waves.storage_v / 2, True)
+    return int(np.sum(starts < source_start(waves)))
+
+
 def transfer_figures(waves):
     """Efficiency over whole half cycles, residual, and the fixed cost of a half cycle, worse polarity."""
     quiescent = quiescent_power(waves)
     found = transfers(waves, quiescent)
     return {
+        "early_energizes": early_energizes(waves),
         "eff_pct": 100 * worse(found, lambda t: t.efficiency, min),
         "residual_pct": 100 * worse(found, lambda t: t.residual, max),
         "fixed_nj": 1e9 * worse(found, lambda t: delivered(waves, t.stop) - t.energy_j, max),
@@ -269,7 +276,8 @@ def harvest_figures(waves, cycles=3):
         counts[transfer.polarity] += transfer.correct
     power = integral(waves.time, waves.storage_v * waves.storage_i, start, min(stop, waves.time[-1])) / (stop - start)
     captures = {polarity: min((t.capture for t in found if t.polarity == polarity), default=0.0) for polarity in "AB"}
-    return {"transfers": min(counts.values()), "transfers_a": counts["A"], "transfers_b": counts["B"],
+    return {"early_energizes": early_energizes(waves),
+            "transfers": min(counts.values()), "transfers_a": counts["A"], "transfers_b": counts["B"],
             "capture_a_pct": 100 * captures["A"], "capture_b_pct": 100 * captures["B"], "pnet_nw": power * 1e9}
 
 

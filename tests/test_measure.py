@@ -87,6 +87,16 @@ def test_transfer_needs_a_quiet_start(tmp_path):
         measure.transfer_figures(waves)
 
 
+def test_energize_before_the_source_is_counted_apart(tmp_path):
+    table, known, _ = lc.run([lc.HalfCycle(0.3, 0.70, 0.03), lc.HalfCycle(0.3, 0.66, 0.03)])
+    table[(table[:, 0] >= 1e-3) & (table[:, 0] < 1.02e-3), 6] = 3.0
+    waves = measure.read(lc.write(tmp_path / "waves.txt", table))
+    result = measure.transfer_figures(waves)
+    assert result["early_energizes"] == 1
+    assert result["n_transfers"] == 2
+    assert result["eff_pct"] == pytest.approx(66.0, abs=0.05)
+
+
 def test_storage_sign_is_not_swapped(tmp_path):
     waves, _, _ = figures(tmp_path, [lc.HalfCycle(), lc.HalfCycle()], reverse=True)
     assert measure.transfer_figures(waves)["eff_pct"] < 0
