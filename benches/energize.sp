@@ -1,6 +1,6 @@
 ODEPH energize and de-energize of one phase A transfer, odeph_switch with odeph_zcd
 .param vdd=3.0 amp=0.7 iref=2.5n
-.param tsb=100n tsa=120n blank=300n tenergize=2.3u tdump=1u
+.param tsb=100n tsa=102n blank=300n tenergize=2.3u tdump=1u
 .param tga={tsa+tenergize} tempty={tsa+tenergize+tdump} tgb={tsa+tenergize+tdump+100n} tstop={tsa+tenergize+tdump+400n}
 .options method=gear reltol=1e-4
 
@@ -29,7 +29,7 @@ rout lout_mid lx 2
 * Its well sits on VST, so the p+/n-well diode conducts beside the channel as in the real output PMOS.
 xdiode vst vst lx vst sg13_hv_pmos w=800u l=0.45u ng=80
 
-* commands through 1 kohm, 1 ns edges
+* commands through 1 kohm, 1 ns edges; SA follows SB by one gate delay as from odeph_ctrl
 * GA closes and ZEN falls a fixed tenergize after SA, just after the zero crossing at every corner.
 vcsa csa 0 pwl(0 0 {tsa} 0 {tsa+1n} {vdd})
 rcsa csa sa 1k
@@ -68,7 +68,7 @@ cbga2 bga2 0 20f
 cbgb2 bgb2 0 20f
 
 .tran 1n 2.4m 0 0.5u
-.save v(pa) v(pb) v(lin) v(lx) v(zc) v(sn) v(zen) v(half) v(xsw.sn_gate) v(xsw.sa_gate) v(xsw.sb_gate) v(xsw.ga_gate)
+.save v(lin_low) v(pa) v(pb) v(lin) v(lx) v(zc) v(sn) v(zen) v(half) v(xsw.sn_gate) v(xsw.sa_gate) v(xsw.sb_gate) v(xsw.ga_gate)
 .save i(vil) i(vsupsw) i(vsupzcd) i(vsupsense) v(pa2) v(pb2) v(bga2) v(bgb2)
 
 * ZCD start-up after ZEN rises
@@ -80,7 +80,14 @@ cbgb2 bgb2 0 20f
 .meas tran tsnoff when v(xsw.sn_gate)=v(half) fall=1 td=400n
 .meas tran t_zcd_ns param='(tsnoff-tcross)*1e9'
 
-* break-before-make of SB and SA, and SN turn-off
+* LIN while SB hands over to SA: lowest value, and time spent under -50 mV
+blow lin_low 0 v='v(lin) < -0.05 ? 1 : 0'
+.meas tran lin_min min v(lin) from={tsb} to={tsa+300n}
+.meas tran lin_min_mv param='lin_min*1e3'
+.meas tran lin_low_time integ v(lin_low) from={tsb} to={tsa+300n}
+.meas tran lin_low_ns param='lin_low_time*1e9'
+
+* break-before-make of SB and SA at their gates, and SN turn-off
 .meas tran tsb_off when v(xsw.sb_gate)=0.5 fall=1
 .meas tran tsa_on when v(xsw.sa_gate)=0.5 rise=1
 .meas tran break_ns param='(tsa_on-tsb_off)*1e9'
