@@ -19,10 +19,10 @@ for name, kind in [("PK", "in"), ("ZC", "in"), ("LX", "in"), ("BGA", "in"), ("BG
 c.inv("POR", "por_b")
 
 # PK drives only the armed and energize latches, through one long device each: a weak NMOS
-# arms above about 2/3 VST and a weak PMOS starts below about 1/3 VST, so a PK that rests
+# arms above about 0.7 VST and a weak PMOS starts below about 0.2 VST, so a PK that rests
 # mid-rail does neither and draws about a microampere
-pk_arm = Pin("PK", n="0.5u/16u", note="0.5u/16u, arms only above about 2/3 VST")
-pk_start = Pin("PK", p="0.5u/12u", note="0.5u/12u, starts only below about 1/3 VST")
+pk_arm = Pin("PK", n="0.5u/16u", note="0.5u/16u, arms only above about 0.7 VST")
+pk_start = Pin("PK", p="0.5u/12u", note="0.5u/12u, starts only below about 0.2 VST")
 c.gate("armed_b", ("s", "idle", "por_b", ("p", "armed", pk_arm)), note="armed latch, set while PK is high")
 c.inv("armed_b", "armed")
 
