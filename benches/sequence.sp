@@ -36,7 +36,7 @@ csn sn 0 50f
 czen zen 0 50f
 crst rst 0 50f
 
-.tran 5n 14.5u uic
+.tran 50n 14.5u uic
 .save v(pk) v(zc) v(sa) v(sb) v(ga) v(gb) v(sn) v(zen) v(rst) v(vst) v(por) i(vst)
 
 .control
