@@ -47,7 +47,7 @@ vfreq pfreq 0 {freq}
 .control
 run
 let begin = v(pset)[0]
-let window = 0.01/v(pfreq)[0]
+let window = 1m/sqrt(v(pfreq)[0])
 let vdd = 0
 meas tran vdd find v(vst) at=$&begin
 let vhalf = vdd/2

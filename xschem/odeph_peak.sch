@@ -226,31 +226,31 @@ C {lab_pin.sym} 400 1120 0 1 {name=l133 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 440 1090 0 0 {name=l134 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 440 1120 0 0 {name=l135 sig_type=std_logic lab=VST}
 T {mirror input, 64 um2 for offset} 480 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1120 0 0 {name=MC3 w=3.2u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1120 0 0 {name=MC3 w=3.6u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1150 0 0 {name=l136 sig_type=std_logic lab=KA}
 C {lab_pin.sym} 820 1120 0 1 {name=l137 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 860 1090 0 0 {name=l138 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 860 1120 0 0 {name=l139 sig_type=std_logic lab=VST}
-T {0.8 of MC4, leaves a tenth of the tail in MC5 at zero difference} 900 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1120 0 0 {name=MC5 w=1u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.9 of MC4, leaves a twentieth of the tail in MC5 at zero difference} 900 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1120 0 0 {name=MC5 w=0.5u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1150 0 0 {name=l140 sig_type=std_logic lab=KA}
 C {lab_pin.sym} 1240 1120 0 1 {name=l141 sig_type=std_logic lab=KA}
 C {lab_pin.sym} 1280 1090 0 0 {name=l142 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1280 1120 0 0 {name=l143 sig_type=std_logic lab=VST}
 T {takes what MC3 leaves, so KA never rails while armed} 1320 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1120 0 0 {name=MZP w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1120 0 0 {name=MZP w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1150 0 0 {name=l144 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1660 1120 0 1 {name=l145 sig_type=std_logic lab=KA}
 C {lab_pin.sym} 1700 1090 0 0 {name=l146 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1700 1120 0 0 {name=l147 sig_type=std_logic lab=VST}
 T {8 times MC5} 1740 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1280 0 0 {name=MZN w=1.85u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1280 0 0 {name=MZN w=1.05u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l148 sig_type=std_logic lab=Z}
 C {lab_pin.sym} -20 1280 0 1 {name=l149 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1310 0 0 {name=l150 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 1280 0 0 {name=l151 sig_type=std_logic lab=GND}
-T {8 times a tenth of the tail plus MHPS, so Z turns at zero difference} 60 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1280 0 0 {name=MZR w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8 times a twentieth of the tail plus MHPS, so Z turns at zero difference} 60 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1280 0 0 {name=MZR w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1250 0 0 {name=l152 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 400 1280 0 1 {name=l153 sig_type=std_logic lab=RSTL}
 C {lab_pin.sym} 440 1310 0 0 {name=l154 sig_type=std_logic lab=GND}
@@ -280,13 +280,13 @@ C {lab_pin.sym} -20 1440 0 1 {name=l169 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1470 0 0 {name=l170 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 1440 0 0 {name=l171 sig_type=std_logic lab=GND}
 T {I_REF/8 out of Z while disarmed} 60 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1440 0 0 {name=MS1P w=0.45u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1440 0 0 {name=MS1P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1470 0 0 {name=l172 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 400 1440 0 1 {name=l173 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 440 1410 0 0 {name=l174 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 440 1440 0 0 {name=l175 sig_type=std_logic lab=VST}
 T {senses Z near VST for an early falling decision} 480 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1440 0 0 {name=MS1N w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1440 0 0 {name=MS1N w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1410 0 0 {name=l176 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 820 1440 0 1 {name=l177 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 860 1470 0 0 {name=l178 sig_type=std_logic lab=S1}
@@ -298,12 +298,12 @@ C {lab_pin.sym} 1240 1440 0 1 {name=l181 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1280 1470 0 0 {name=l182 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 1440 0 0 {name=l183 sig_type=std_logic lab=GND}
 T {I_REF/4 limits crowbar while Z arms slowly} 1320 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1440 0 0 {name=MS2PS w=1.6u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1440 0 0 {name=MS2PS w=1u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1470 0 0 {name=l184 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1660 1440 0 1 {name=l185 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1700 1410 0 0 {name=l186 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1700 1440 0 0 {name=l187 sig_type=std_logic lab=VST}
-T {1.6 I_REF} 1740 1420 0 0 0.2 0.2 {}
+T {I_REF/2, N1 can be slow at the peak} 1740 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MS2P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l188 sig_type=std_logic lab=N2}
 C {lab_pin.sym} -20 1600 0 1 {name=l189 sig_type=std_logic lab=N1}
@@ -316,18 +316,18 @@ C {lab_pin.sym} 400 1600 0 1 {name=l193 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 440 1630 0 0 {name=l194 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 440 1600 0 0 {name=l195 sig_type=std_logic lab=GND}
 T {switch} 480 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=MS2S w=1.6u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=MS2S w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1570 0 0 {name=l196 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 820 1600 0 1 {name=l197 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 860 1630 0 0 {name=l198 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 1600 0 0 {name=l199 sig_type=std_logic lab=GND}
-T {1.6 I_REF} 900 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1600 0 0 {name=MS3PS w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {I_REF/2, N1 can be slow at the peak} 900 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1600 0 0 {name=MS3PS w=0.45u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1630 0 0 {name=l200 sig_type=std_logic lab=P3}
 C {lab_pin.sym} 1240 1600 0 1 {name=l201 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1280 1570 0 0 {name=l202 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1280 1600 0 0 {name=l203 sig_type=std_logic lab=VST}
-T {about 10 I_REF} 1320 1580 0 0 0.2 0.2 {}
+T {about 4 I_REF, minimum drain so VBP sees little of the edge} 1320 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1600 0 0 {name=MS3P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1630 0 0 {name=l204 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1660 1600 0 1 {name=l205 sig_type=std_logic lab=N2}
@@ -340,18 +340,18 @@ C {lab_pin.sym} -20 1760 0 1 {name=l209 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 20 1790 0 0 {name=l210 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 20 1760 0 0 {name=l211 sig_type=std_logic lab=GND}
 T {switch} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1760 0 0 {name=MS3S w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1760 0 0 {name=MS3S w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1730 0 0 {name=l212 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 400 1760 0 1 {name=l213 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 440 1790 0 0 {name=l214 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 440 1760 0 0 {name=l215 sig_type=std_logic lab=GND}
-T {about 10 I_REF} 480 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1760 0 0 {name=MS4PS w=6.4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 4 I_REF, minimum drain so VBN sees little of the edge} 480 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1760 0 0 {name=MS4PS w=1.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1790 0 0 {name=l216 sig_type=std_logic lab=P4}
 C {lab_pin.sym} 820 1760 0 1 {name=l217 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 860 1730 0 0 {name=l218 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 860 1760 0 0 {name=l219 sig_type=std_logic lab=VST}
-T {about 64 I_REF} 900 1740 0 0 0.2 0.2 {}
+T {about 32 I_REF} 900 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1760 0 0 {name=MS4P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1790 0 0 {name=l220 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 1240 1760 0 1 {name=l221 sig_type=std_logic lab=N3}
@@ -364,12 +364,12 @@ C {lab_pin.sym} 1660 1760 0 1 {name=l225 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1700 1790 0 0 {name=l226 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 1700 1760 0 0 {name=l227 sig_type=std_logic lab=GND}
 T {switch} 1740 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=MS4S w=6.4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=MS4S w=1.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 0 {name=l228 sig_type=std_logic lab=S4}
 C {lab_pin.sym} -20 1920 0 1 {name=l229 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1950 0 0 {name=l230 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 1920 0 0 {name=l231 sig_type=std_logic lab=GND}
-T {about 64 I_REF} 60 1900 0 0 0.2 0.2 {}
+T {about 32 I_REF} 60 1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1920 0 0 {name=MS5PS w=0.45u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1950 0 0 {name=l232 sig_type=std_logic lab=P5}
 C {lab_pin.sym} 400 1920 0 1 {name=l233 sig_type=std_logic lab=GND}
@@ -454,7 +454,7 @@ C {sg13g2_pr/cap_cpara.sym} 840 2400 0 0 {name=CWPK C=5f model=cparasitic spicep
 C {lab_pin.sym} 840 2370 0 0 {name=l280 sig_type=std_logic lab=PK}
 C {lab_pin.sym} 840 2430 0 0 {name=l281 sig_type=std_logic lab=GND}
 T {PK route} 900 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2400 0 0 {name=CWZ C=2f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1260 2400 0 0 {name=CWZ C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1260 2370 0 0 {name=l282 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1260 2430 0 0 {name=l283 sig_type=std_logic lab=GND}
 T {Z route} 1320 2380 0 0 0.2 0.2 {}
