@@ -10,7 +10,7 @@
 .param ipk='amp*2*3.14159265*fvib*cpz/(1+cos(phase0))'
 .param tpeak='tsettle + (3.14159265-phase0)/(2*3.14159265*fvib)'
 .param tstop='tpeak + 0.25/fvib'
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16
 
 * storage and bias, VBP and VBN from the reference so the delay tracks R and C
 vstore vst 0 {vdd}
@@ -36,13 +36,18 @@ cpk pk 0 20f
 .tran 2u {tstop} 0 5u
 .save v(pa) v(pk) v(vd) v(x1.att) i(vpeak)
 
-* measures start just after the reset at tsettle
+* measures start just after the reset at tsettle; arm_mv and dv_max_mv give the arming margin
 .meas tran tarm when v(pk)=1.2 rise=1 from=3.01m
 .meas tran tfall when v(pk)=1.2 fall=1 from=3.01m
 .meas tran vcap find v(pa) when v(pk)=1.2 fall=1 from=3.01m
 .meas tran vatt find v(x1.att) when v(pk)=1.2 fall=1 from=3.01m
 .meas tran vdel find v(vd) when v(pk)=1.2 fall=1 from=3.01m
+.meas tran vatt_arm find v(x1.att) when v(pk)=1.2 rise=1 from=3.01m
+.meas tran vdel_arm find v(vd) when v(pk)=1.2 rise=1 from=3.01m
+.meas tran dv_max max par('v(x1.att) - v(vd)') from=3.01m to={tpeak}
 .meas tran capture_pct param='100*vcap/amp'
+.meas tran arm_mv param='(vatt_arm-vdel_arm)*1e3'
+.meas tran dv_max_mv param='dv_max*1e3'
 .meas tran dpk_mv param='(vatt-vdel)*1e3'
 .meas tran ipeak avg i(vpeak) from=3.02m to=3.08m
 .meas tran iq_peak_na param='ipeak*1e9'

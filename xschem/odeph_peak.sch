@@ -244,42 +244,42 @@ C {lab_pin.sym} 1660 1120 0 1 {name=l145 sig_type=std_logic lab=KA}
 C {lab_pin.sym} 1700 1090 0 0 {name=l146 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1700 1120 0 0 {name=l147 sig_type=std_logic lab=VST}
 T {8 times MC5} 1740 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1280 0 0 {name=MZN w=1.05u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1280 0 0 {name=MZN w=0.72u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l148 sig_type=std_logic lab=Z}
 C {lab_pin.sym} -20 1280 0 1 {name=l149 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1310 0 0 {name=l150 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 1280 0 0 {name=l151 sig_type=std_logic lab=GND}
-T {8 times a twentieth of the tail plus MHPS, so Z turns at zero difference} 60 1260 0 0 0.2 0.2 {}
+T {matches 8 times MC5 at zero difference, so Z turns there} 60 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 1280 0 0 {name=MZR w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1250 0 0 {name=l152 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 400 1280 0 1 {name=l153 sig_type=std_logic lab=RSTL}
 C {lab_pin.sym} 440 1310 0 0 {name=l154 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 440 1280 0 0 {name=l155 sig_type=std_logic lab=GND}
 T {holds PK low through a long reset, so the first edge after it is a rise} 480 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1280 0 0 {name=MHPS w=0.5u l=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1310 0 0 {name=l156 sig_type=std_logic lab=HP}
-C {lab_pin.sym} 820 1280 0 1 {name=l157 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 860 1250 0 0 {name=l158 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 860 1280 0 0 {name=l159 sig_type=std_logic lab=VST}
-T {I_REF/8 into Z while armed, cancelled by MZN} 900 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1280 0 0 {name=MHP w=0.45u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1310 0 0 {name=l160 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 1240 1280 0 1 {name=l161 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1280 1250 0 0 {name=l162 sig_type=std_logic lab=HP}
-C {lab_pin.sym} 1280 1280 0 0 {name=l163 sig_type=std_logic lab=VST}
-T {on as soon as N1 leaves VST at arming} 1320 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1280 0 0 {name=MHS w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1280 0 0 {name=MHS w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1250 0 0 {name=l156 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 820 1280 0 1 {name=l157 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 860 1310 0 0 {name=l158 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 860 1280 0 0 {name=l159 sig_type=std_logic lab=GND}
+T {on while N1 is high} 900 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1280 0 0 {name=MHN w=0.5u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1250 0 0 {name=l160 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 1240 1280 0 1 {name=l161 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1280 1310 0 0 {name=l162 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1280 1280 0 0 {name=l163 sig_type=std_logic lab=GND}
+T {I_REF/8, about 2 mV of hysteresis at 27 C} 1320 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1280 0 0 {name=MTS w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1250 0 0 {name=l164 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 1660 1280 0 1 {name=l165 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1700 1310 0 0 {name=l166 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 1660 1280 0 1 {name=l165 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1700 1310 0 0 {name=l166 sig_type=std_logic lab=TS}
 C {lab_pin.sym} 1700 1280 0 0 {name=l167 sig_type=std_logic lab=GND}
-T {on as soon as N1 leaves GND at the peak} 1740 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=MHN w=0.5u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 0 {name=l168 sig_type=std_logic lab=HS}
+T {on while N2 is high} 1740 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=MTN w=0.45u l=90u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 0 {name=l168 sig_type=std_logic lab=TS}
 C {lab_pin.sym} -20 1440 0 1 {name=l169 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1470 0 0 {name=l170 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 1440 0 0 {name=l171 sig_type=std_logic lab=GND}
-T {I_REF/8 out of Z while disarmed} 60 1420 0 0 0.2 0.2 {}
+T {about I_REF/20} 60 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1440 0 0 {name=MS1P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1470 0 0 {name=l172 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 400 1440 0 1 {name=l173 sig_type=std_logic lab=Z}
