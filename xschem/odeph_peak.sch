@@ -46,24 +46,24 @@ C {lab_pin.sym} -20 160 0 1 {name=l15 sig_type=std_logic lab=MVS}
 C {lab_pin.sym} 20 190 0 0 {name=l16 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 160 0 0 {name=l17 sig_type=std_logic lab=GND}
 T {two VGS, about 1.1 V at tt} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 160 0 0 {name=MVB w=10u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 160 0 0 {name=MVB w=1u l=20u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 190 0 0 {name=l18 sig_type=std_logic lab=VBS}
 C {lab_pin.sym} 400 160 0 1 {name=l19 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 440 130 0 0 {name=l20 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 440 160 0 0 {name=l21 sig_type=std_logic lab=VST}
-T {10 I_REF charges VMID and ATT after power-up} 480 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 160 0 0 {name=MVB1 w=20u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {20 copies of MVP charge VMID and ATT after power-up} 480 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 160 0 0 {name=MVB1 w=1u l=10u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 130 0 0 {name=l22 sig_type=std_logic lab=VBS}
 C {lab_pin.sym} 820 160 0 1 {name=l23 sig_type=std_logic lab=VBS}
 C {lab_pin.sym} 860 190 0 0 {name=l24 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 860 160 0 0 {name=l25 sig_type=std_logic lab=GND}
-T {20 times MVN1 at 20 times its current, so VBS lands on VMID} 900 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 160 0 0 {name=MVB2 w=20u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {20 copies of MVN1 at 20 times its current, so VBS lands on VMID} 900 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 160 0 0 {name=MVB2 w=1u l=10u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 130 0 0 {name=l26 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 1240 160 0 1 {name=l27 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 1280 190 0 0 {name=l28 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 1280 160 0 0 {name=l29 sig_type=std_logic lab=GND}
-T {20 times MVN2} 1320 140 0 0 0.2 0.2 {}
+T {20 copies of MVN2} 1320 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 160 0 0 {name=MVBS w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 130 0 0 {name=l30 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 1660 160 0 1 {name=l31 sig_type=std_logic lab=RSTL}
