@@ -9,10 +9,11 @@
 vstore vst 0 {vdd}
 xref vst 0 vbp vbn por odeph_ref
 
-* piezo at rest, reset released
+* piezo at rest; RST at 0.6 of the supply leaves the reset switch a few gigaohm on, which gives ATT a
+* DC level, while the long-reset detector stays off
 rpa pa 0 1
 rpb pb 0 1
-vrst rstsrc 0 0
+vrst rstsrc 0 {0.6*vdd}
 rrst rstsrc rst 1k
 vrange rangesrc 0 {hi*vdd}
 rrange rangesrc range 1k
@@ -22,14 +23,11 @@ x1 pa pb range rst vbp vbn vdn vd pk vst 0 odeph_peak
 vinj vdn vd dc -20m ac 1
 cpk pk 0 20f
 
-* the zero-current state also solves the operating point, so hint the running one
-.param lean='max(0, min(1, (3.0 - vdd)/0.5))'
-.nodeset v(vbp)={vdd-0.619-0.070*lean} v(vbn)={0.496+0.064*lean} v(xref.vgn)={1.105+0.133*lean}
-.nodeset v(xref.nq1)={0.507+0.050*lean} v(xref.ner)={0.507+0.050*lean} v(xref.nq8)={0.452+0.056*lean}
-.nodeset v(xref.x)={vdd} v(x1.vmid)={1.111+0.163*lean} v(x1.att)={1.111+0.163*lean}
-.nodeset v(vd)={1.131+0.163*lean} v(vdn)={1.111+0.163*lean} v(x1.ft)={0.792+0.028*lean} v(x1.fa)={vdd-0.535-0.080*lean}
-
 .control
+* When Newton does not converge (the pseudo-resistor's inner nodes carry femtoamperes when
+* cold), the operating point comes from a start-up from zero with the supply on, long enough
+* for the follower to slew VD up on its low-range tail.
+optran 1 1 1 200u 150m 0
 op
 let bias_ok = v(vbn) gt 0.3
 let track_ok = abs(v(vd) - v(x1.att)) lt 0.05

@@ -1,0 +1,56 @@
+* odeph_peak alone: delay follower loop gain, broken at VDN, bias from bench currents
+
+.param vdd=3.0 hi=1 iref=2.5n
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=2000
+
+* storage
+vstore vst 0 {vdd}
+
+* bias as odeph_ref delivers it: VBP from a 1u/10u PMOS diode at I_REF, VBN from a 1u/40u
+* NMOS diode at I_REF/4, each with the reference's own wire load
+ibp vbp 0 {iref}
+xbp vbp vbp vst vst sg13_hv_pmos w=1u l=10u
+cbp vbp 0 10f
+ibn vst vbn {iref/4}
+xbn vbn vbn 0 0 sg13_hv_nmos w=1u l=40u
+cbn vbn 0 10f
+
+* piezo at rest; RST at 0.6 of the supply leaves the reset switch a few gigaohm on, which gives ATT a
+* DC level, while the long-reset detector stays off
+rpa pa 0 1
+rpb pb 0 1
+vrst rstsrc 0 {0.6*vdd}
+rrst rstsrc rst 1k
+vrange rangesrc 0 {hi*vdd}
+rrange rangesrc range 1k
+
+* injection closes the loop at DC, 20 mV below VD so the comparator rests disarmed
+x1 pa pb range rst vbp vbn vdn vd pk vst 0 odeph_peak
+vinj vdn vd dc -20m ac 1
+cpk pk 0 35f
+
+.control
+* When Newton does not converge (the pseudo-resistor's inner nodes carry femtoamperes when
+* cold), the operating point comes from a start-up from zero with the supply on, long enough
+* for the follower to slew VD up on its low-range tail.
+optran 1 1 1 200u 150m 0
+op
+let track_ok = abs(v(vd) - v(x1.att)) lt 0.05
+let cm_ok = (v(x1.att) gt 0.7) * (v(x1.att) lt (v(vst) - 0.8))
+let running = track_ok * cm_ok
+if running
+  ac dec 20 0.01 1meg
+  let loop = -v(vd)/v(vdn)
+  let mag = db(loop)
+  let phase = 180/pi*cph(loop)
+  meas ac ugf_hz when mag=0 fall=1
+  meas ac phase_ugf find phase when mag=0 fall=1
+  let pm_deg = 180 + phase_ugf - 360*floor((phase_ugf + 180)/360)
+  let tau_ms = 1e3/(2*pi*ugf_hz)
+  print pm_deg ugf_hz tau_ms
+else
+  echo operating point is not the running state, no figures
+end
+.endc
+
+.end
