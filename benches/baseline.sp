@@ -7,7 +7,7 @@
 .param first={settle + (twopi/2 + late)/(twopi*freq)}
 .param last={first + (transfers - 1)*period/2}
 .param tstop={last + 20u}
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 trtol=2
 
 * storage and bias
 vstore vst 0 {vdd}

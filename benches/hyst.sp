@@ -4,7 +4,7 @@
 .param release=2m start=3m slope=1 low=-5m high=9m
 .param tturn={start + (high - low)/slope}
 .param tstop={tturn + (high - low)/slope}
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 trtol=2
 
 * storage and bias
 vstore vst 0 {vdd}

@@ -10,7 +10,7 @@
 .param ipk='amp*2*3.14159265*fvib*cpz/(1+cos(phase0))'
 .param tpeak='tsettle + (3.14159265-phase0)/(2*3.14159265*fvib)'
 .param tstop='tpeak + 0.25/fvib'
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 trtol=2
 
 * storage and bias, VBP and VBN from the reference so the delay tracks R and C
 vstore vst 0 {vdd}

@@ -5,7 +5,7 @@
 .param ipk={amp*twopi*freq*cpz/(1 + cos(lag))}
 .param tpeak={settle + (twopi/2 - lag)/(twopi*freq)}
 .param tstop={tpeak + 0.12/freq}
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 trtol=2
 
 * storage, one source for odeph_peak and one for the sequencer input so each charge shows
 vstore vst 0 {vdd}
