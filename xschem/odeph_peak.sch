@@ -174,59 +174,59 @@ C {lab_pin.sym} 820 800 0 1 {name=l99 sig_type=std_logic lab=RSTL}
 C {lab_pin.sym} 860 830 0 0 {name=l100 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 800 0 0 {name=l101 sig_type=std_logic lab=GND}
 T {long resets only} 900 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 800 0 0 {name=MF1 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 800 0 0 {name=MF1 w=12u l=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 770 0 0 {name=l102 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 1240 800 0 1 {name=l103 sig_type=std_logic lab=ATT}
 C {lab_pin.sym} 1280 830 0 0 {name=l104 sig_type=std_logic lab=FT}
 C {lab_pin.sym} 1280 800 0 0 {name=l105 sig_type=std_logic lab=GND}
-T {100 um2 for offset} 1320 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MF2 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {144 um2 for offset} 1320 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MF2 w=12u l=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 770 0 0 {name=l106 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 1660 800 0 1 {name=l107 sig_type=std_logic lab=VDN}
 C {lab_pin.sym} 1700 830 0 0 {name=l108 sig_type=std_logic lab=FT}
 C {lab_pin.sym} 1700 800 0 0 {name=l109 sig_type=std_logic lab=GND}
-T {100 um2, common centroid with MF1} 1740 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MFPA w=4u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {144 um2, common centroid with MF1} 1740 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MFPA w=6u l=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 0 {name=l110 sig_type=std_logic lab=FA}
 C {lab_pin.sym} -20 960 0 1 {name=l111 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 20 930 0 0 {name=l112 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 20 960 0 0 {name=l113 sig_type=std_logic lab=VST}
-T {80 um2 mirror for offset} 60 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 960 0 0 {name=MFPO w=4u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {180 um2 mirror for offset} 60 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 960 0 0 {name=MFPO w=6u l=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 990 0 0 {name=l114 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 400 960 0 1 {name=l115 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 440 930 0 0 {name=l116 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 440 960 0 0 {name=l117 sig_type=std_logic lab=VST}
-T {80 um2 mirror for offset} 480 940 0 0 0.2 0.2 {}
+T {180 um2 mirror for offset} 480 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 960 0 0 {name=CF w=64u l=64u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840 930 0 0 {name=l118 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 840 990 0 0 {name=l119 sig_type=std_logic lab=GND}
 T {6.1 pF, tau 0.33 ms with the high-range tail} 900 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 960 0 0 {name=MCT w=2u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 960 0 0 {name=MCT w=4u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 930 0 0 {name=l120 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 1240 960 0 1 {name=l121 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1280 990 0 0 {name=l122 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 960 0 0 {name=l123 sig_type=std_logic lab=GND}
-T {I_REF, 40 um2 so the trip ratio holds} 1320 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 960 0 0 {name=MC1 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {I_REF, 160 um2 so the trip ratio holds} 1320 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 960 0 0 {name=MC1 w=12u l=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 930 0 0 {name=l124 sig_type=std_logic lab=KA}
 C {lab_pin.sym} 1660 960 0 1 {name=l125 sig_type=std_logic lab=ATT}
 C {lab_pin.sym} 1700 990 0 0 {name=l126 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 1700 960 0 0 {name=l127 sig_type=std_logic lab=GND}
-T {100 um2, common centroid} 1740 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1120 0 0 {name=MC2 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {144 um2, common centroid} 1740 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1120 0 0 {name=MC2 w=12u l=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 0 {name=l128 sig_type=std_logic lab=KB}
 C {lab_pin.sym} -20 1120 0 1 {name=l129 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 20 1150 0 0 {name=l130 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 20 1120 0 0 {name=l131 sig_type=std_logic lab=GND}
-T {100 um2, common centroid} 60 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1120 0 0 {name=MC4 w=4u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {144 um2, common centroid} 60 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1120 0 0 {name=MC4 w=6u l=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1150 0 0 {name=l132 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 400 1120 0 1 {name=l133 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 440 1090 0 0 {name=l134 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 440 1120 0 0 {name=l135 sig_type=std_logic lab=VST}
-T {mirror input, 64 um2 for offset} 480 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1120 0 0 {name=MC3 w=3.6u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror input, 144 um2 for offset} 480 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1120 0 0 {name=MC3 w=5.4u l=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1150 0 0 {name=l136 sig_type=std_logic lab=KA}
 C {lab_pin.sym} 820 1120 0 1 {name=l137 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 860 1090 0 0 {name=l138 sig_type=std_logic lab=VST}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 1660 1120 0 1 {name=l145 sig_type=std_logic lab=KA}
 C {lab_pin.sym} 1700 1090 0 0 {name=l146 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1700 1120 0 0 {name=l147 sig_type=std_logic lab=VST}
 T {8 times MC5} 1740 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1280 0 0 {name=MZN w=0.72u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1280 0 0 {name=MZN w=1.44u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l148 sig_type=std_logic lab=Z}
 C {lab_pin.sym} -20 1280 0 1 {name=l149 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1310 0 0 {name=l150 sig_type=std_logic lab=GND}
@@ -354,12 +354,12 @@ C {lab_pin.sym} 1240 1760 0 1 {name=l217 sig_type=std_logic lab=BNO}
 C {lab_pin.sym} 1280 1790 0 0 {name=l218 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 1760 0 0 {name=l219 sig_type=std_logic lab=GND}
 T {I_REF/2, N1 can be slow at the peak} 1320 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1760 0 0 {name=MS3PS w=0.45u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1760 0 0 {name=MS3PS w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1790 0 0 {name=l220 sig_type=std_logic lab=P3}
 C {lab_pin.sym} 1660 1760 0 1 {name=l221 sig_type=std_logic lab=BPO}
 C {lab_pin.sym} 1700 1730 0 0 {name=l222 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1700 1760 0 0 {name=l223 sig_type=std_logic lab=VST}
-T {about 4 I_REF, minimum drain so VBP sees little of the edge} 1740 1740 0 0 0.2 0.2 {}
+T {about 10 I_REF} 1740 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1920 0 0 {name=MS3P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 0 {name=l224 sig_type=std_logic lab=N3}
 C {lab_pin.sym} -20 1920 0 1 {name=l225 sig_type=std_logic lab=N2}
@@ -372,18 +372,18 @@ C {lab_pin.sym} 400 1920 0 1 {name=l229 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 440 1950 0 0 {name=l230 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 440 1920 0 0 {name=l231 sig_type=std_logic lab=GND}
 T {switch} 480 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1920 0 0 {name=MS3S w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1920 0 0 {name=MS3S w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1890 0 0 {name=l232 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 820 1920 0 1 {name=l233 sig_type=std_logic lab=BNO}
 C {lab_pin.sym} 860 1950 0 0 {name=l234 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 1920 0 0 {name=l235 sig_type=std_logic lab=GND}
-T {about 4 I_REF, minimum drain so VBN sees little of the edge} 900 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1920 0 0 {name=MS4PS w=1.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 10 I_REF} 900 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1920 0 0 {name=MS4PS w=3.6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1950 0 0 {name=l236 sig_type=std_logic lab=P4}
 C {lab_pin.sym} 1240 1920 0 1 {name=l237 sig_type=std_logic lab=BPO}
 C {lab_pin.sym} 1280 1890 0 0 {name=l238 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1280 1920 0 0 {name=l239 sig_type=std_logic lab=VST}
-T {about 32 I_REF} 1320 1900 0 0 0.2 0.2 {}
+T {about 80 I_REF} 1320 1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1920 0 0 {name=MS4P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1950 0 0 {name=l240 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 1660 1920 0 1 {name=l241 sig_type=std_logic lab=N3}
@@ -396,12 +396,12 @@ C {lab_pin.sym} -20 2080 0 1 {name=l245 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 20 2110 0 0 {name=l246 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 20 2080 0 0 {name=l247 sig_type=std_logic lab=GND}
 T {switch} 60 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2080 0 0 {name=MS4S w=1.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2080 0 0 {name=MS4S w=3.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2050 0 0 {name=l248 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 400 2080 0 1 {name=l249 sig_type=std_logic lab=BNO}
 C {lab_pin.sym} 440 2110 0 0 {name=l250 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 440 2080 0 0 {name=l251 sig_type=std_logic lab=GND}
-T {about 32 I_REF} 480 2060 0 0 0.2 0.2 {}
+T {about 80 I_REF} 480 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 2080 0 0 {name=MS5PS w=0.45u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 2110 0 0 {name=l252 sig_type=std_logic lab=P5}
 C {lab_pin.sym} 820 2080 0 1 {name=l253 sig_type=std_logic lab=GND}
