@@ -239,278 +239,296 @@ C {lab_pin.sym} 1280 1090 0 0 {name=l142 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1280 1120 0 0 {name=l143 sig_type=std_logic lab=VST}
 T {takes what MC3 leaves, so KA never rails while armed} 1320 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1120 0 0 {name=MZP w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1150 0 0 {name=l144 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 1700 1150 0 0 {name=l144 sig_type=std_logic lab=ZY}
 C {lab_pin.sym} 1660 1120 0 1 {name=l145 sig_type=std_logic lab=KA}
 C {lab_pin.sym} 1700 1090 0 0 {name=l146 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1700 1120 0 0 {name=l147 sig_type=std_logic lab=VST}
 T {8 times MC5} 1740 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1280 0 0 {name=MZN w=1.44u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1250 0 0 {name=l148 sig_type=std_logic lab=Z}
-C {lab_pin.sym} -20 1280 0 1 {name=l149 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 1310 0 0 {name=l150 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 20 1280 0 0 {name=l151 sig_type=std_logic lab=GND}
-T {matches 8 times MC5 at zero difference, so Z turns there} 60 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1280 0 0 {name=MZR w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1280 0 0 {name=MZD w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1310 0 0 {name=l148 sig_type=std_logic lab=Z}
+C {lab_pin.sym} -20 1280 0 1 {name=l149 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 20 1250 0 0 {name=l150 sig_type=std_logic lab=ZY}
+C {lab_pin.sym} 20 1280 0 0 {name=l151 sig_type=std_logic lab=ZY}
+T {holds Z a diode below VST while armed, so Z needs only a tenth of a volt to reach MS1P} 60 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1280 0 0 {name=MZN w=1.44u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1250 0 0 {name=l152 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 400 1280 0 1 {name=l153 sig_type=std_logic lab=RSTL}
+C {lab_pin.sym} 400 1280 0 1 {name=l153 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 440 1310 0 0 {name=l154 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 440 1280 0 0 {name=l155 sig_type=std_logic lab=GND}
-T {holds PK low through a long reset, so the first edge after it is a rise} 480 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1280 0 0 {name=MHS w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {matches 8 times MC5 at zero difference, so Z turns there} 480 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1280 0 0 {name=MZR w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1250 0 0 {name=l156 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 820 1280 0 1 {name=l157 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 860 1310 0 0 {name=l158 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 820 1280 0 1 {name=l157 sig_type=std_logic lab=RSTL}
+C {lab_pin.sym} 860 1310 0 0 {name=l158 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 1280 0 0 {name=l159 sig_type=std_logic lab=GND}
-T {on while N1 is high} 900 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1280 0 0 {name=MHN w=0.5u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1250 0 0 {name=l160 sig_type=std_logic lab=HS}
-C {lab_pin.sym} 1240 1280 0 1 {name=l161 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1280 1310 0 0 {name=l162 sig_type=std_logic lab=GND}
+T {holds PK low through a long reset, so the first edge after it is a rise} 900 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1280 0 0 {name=MHS w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1250 0 0 {name=l160 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 1240 1280 0 1 {name=l161 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1280 1310 0 0 {name=l162 sig_type=std_logic lab=HS}
 C {lab_pin.sym} 1280 1280 0 0 {name=l163 sig_type=std_logic lab=GND}
-T {I_REF/8, about 2 mV of hysteresis at 27 C} 1320 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1280 0 0 {name=MTS w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1250 0 0 {name=l164 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 1660 1280 0 1 {name=l165 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 1700 1310 0 0 {name=l166 sig_type=std_logic lab=TS}
+T {on while N1 is high} 1320 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1280 0 0 {name=MHN w=0.5u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1250 0 0 {name=l164 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 1660 1280 0 1 {name=l165 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1700 1310 0 0 {name=l166 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1700 1280 0 0 {name=l167 sig_type=std_logic lab=GND}
-T {on while N2 is high} 1740 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=MTN w=0.45u l=90u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 0 {name=l168 sig_type=std_logic lab=TS}
-C {lab_pin.sym} -20 1440 0 1 {name=l169 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 1470 0 0 {name=l170 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 20 1440 0 0 {name=l171 sig_type=std_logic lab=GND}
-T {about I_REF/20} 60 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1440 0 0 {name=MOBP w=1u l=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1470 0 0 {name=l172 sig_type=std_logic lab=BNO}
-C {lab_pin.sym} 400 1440 0 1 {name=l173 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 440 1410 0 0 {name=l174 sig_type=std_logic lab=VST}
+T {I_REF/8, about 2 mV of hysteresis at 27 C} 1740 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1440 0 0 {name=MHPS w=0.5u l=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l168 sig_type=std_logic lab=HP}
+C {lab_pin.sym} -20 1440 0 1 {name=l169 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 1410 0 0 {name=l170 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 20 1440 0 0 {name=l171 sig_type=std_logic lab=VST}
+T {I_REF/8 into Z while armed} 60 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1440 0 0 {name=MHP w=0.45u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1470 0 0 {name=l172 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 400 1440 0 1 {name=l173 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 440 1410 0 0 {name=l174 sig_type=std_logic lab=HP}
 C {lab_pin.sym} 440 1440 0 0 {name=l175 sig_type=std_logic lab=VST}
-T {I_REF/8 into the local diode} 480 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1440 0 0 {name=MOBN w=1u l=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1410 0 0 {name=l176 sig_type=std_logic lab=BNO}
-C {lab_pin.sym} 820 1440 0 1 {name=l177 sig_type=std_logic lab=BNO}
-C {lab_pin.sym} 860 1470 0 0 {name=l178 sig_type=std_logic lab=GND}
+T {on while N1 is low} 480 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1440 0 0 {name=MTS w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1410 0 0 {name=l176 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 820 1440 0 1 {name=l177 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 860 1470 0 0 {name=l178 sig_type=std_logic lab=TS}
 C {lab_pin.sym} 860 1440 0 0 {name=l179 sig_type=std_logic lab=GND}
-T {current density of VBN's diode, so BNO sits at VBN} 900 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1440 0 0 {name=COBN w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1260 1410 0 0 {name=l180 sig_type=std_logic lab=BNO}
-C {lab_pin.sym} 1260 1470 0 0 {name=l181 sig_type=std_logic lab=GND}
-T {0.3 pF takes the starver kicks} 1320 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1440 0 0 {name=MOPN w=1u l=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1410 0 0 {name=l182 sig_type=std_logic lab=BPO}
-C {lab_pin.sym} 1660 1440 0 1 {name=l183 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1700 1470 0 0 {name=l184 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1700 1440 0 0 {name=l185 sig_type=std_logic lab=GND}
-T {I_REF/8 out of the local diode} 1740 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MOPP w=1u l=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1630 0 0 {name=l186 sig_type=std_logic lab=BPO}
-C {lab_pin.sym} -20 1600 0 1 {name=l187 sig_type=std_logic lab=BPO}
-C {lab_pin.sym} 20 1570 0 0 {name=l188 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 20 1600 0 0 {name=l189 sig_type=std_logic lab=VST}
-T {current density of VBP's diode, so BPO sits at VBP} 60 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1600 0 0 {name=COBP w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 420 1570 0 0 {name=l190 sig_type=std_logic lab=BPO}
-C {lab_pin.sym} 420 1630 0 0 {name=l191 sig_type=std_logic lab=VST}
+T {on while N4 is high, late in both edges so it never opposes them} 900 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1440 0 0 {name=MTN w=0.45u l=18u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1410 0 0 {name=l180 sig_type=std_logic lab=TS}
+C {lab_pin.sym} 1240 1440 0 1 {name=l181 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1280 1470 0 0 {name=l182 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1280 1440 0 0 {name=l183 sig_type=std_logic lab=GND}
+T {about 0.25 I_REF, of which about I_REF/6 cancels MHPS} 1320 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1440 0 0 {name=MOBP w=1u l=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1470 0 0 {name=l184 sig_type=std_logic lab=BNO}
+C {lab_pin.sym} 1660 1440 0 1 {name=l185 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1700 1410 0 0 {name=l186 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1700 1440 0 0 {name=l187 sig_type=std_logic lab=VST}
+T {I_REF/8 into the local diode} 1740 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MOBN w=1u l=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l188 sig_type=std_logic lab=BNO}
+C {lab_pin.sym} -20 1600 0 1 {name=l189 sig_type=std_logic lab=BNO}
+C {lab_pin.sym} 20 1630 0 0 {name=l190 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 1600 0 0 {name=l191 sig_type=std_logic lab=GND}
+T {current density of VBN's diode, so BNO sits at VBN} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1600 0 0 {name=COBN w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l192 sig_type=std_logic lab=BNO}
+C {lab_pin.sym} 420 1630 0 0 {name=l193 sig_type=std_logic lab=GND}
 T {0.3 pF takes the starver kicks} 480 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1600 0 0 {name=MS1P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1630 0 0 {name=l192 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 820 1600 0 1 {name=l193 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 860 1570 0 0 {name=l194 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 860 1600 0 0 {name=l195 sig_type=std_logic lab=VST}
-T {senses Z near VST for an early falling decision} 900 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1600 0 0 {name=MS1N w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1570 0 0 {name=l196 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1240 1600 0 1 {name=l197 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 1280 1630 0 0 {name=l198 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1280 1600 0 0 {name=l199 sig_type=std_logic lab=GND}
-T {switch} 1320 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1600 0 0 {name=MS1S w=1u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1570 0 0 {name=l200 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1660 1600 0 1 {name=l201 sig_type=std_logic lab=BNO}
-C {lab_pin.sym} 1700 1630 0 0 {name=l202 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1700 1600 0 0 {name=l203 sig_type=std_logic lab=GND}
-T {I_REF/4 limits crowbar while Z arms slowly} 1740 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MS2PS w=1u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=l204 sig_type=std_logic lab=P2}
-C {lab_pin.sym} -20 1760 0 1 {name=l205 sig_type=std_logic lab=BPO}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=MOPN w=1u l=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1570 0 0 {name=l194 sig_type=std_logic lab=BPO}
+C {lab_pin.sym} 820 1600 0 1 {name=l195 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 860 1630 0 0 {name=l196 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 860 1600 0 0 {name=l197 sig_type=std_logic lab=GND}
+T {I_REF/8 out of the local diode} 900 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1600 0 0 {name=MOPP w=1u l=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1630 0 0 {name=l198 sig_type=std_logic lab=BPO}
+C {lab_pin.sym} 1240 1600 0 1 {name=l199 sig_type=std_logic lab=BPO}
+C {lab_pin.sym} 1280 1570 0 0 {name=l200 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1280 1600 0 0 {name=l201 sig_type=std_logic lab=VST}
+T {current density of VBP's diode, so BPO sits at VBP} 1320 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1600 0 0 {name=COBP w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1680 1570 0 0 {name=l202 sig_type=std_logic lab=BPO}
+C {lab_pin.sym} 1680 1630 0 0 {name=l203 sig_type=std_logic lab=VST}
+T {0.3 pF takes the starver kicks} 1740 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MS1P w=0.45u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l204 sig_type=std_logic lab=N1}
+C {lab_pin.sym} -20 1760 0 1 {name=l205 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 20 1730 0 0 {name=l206 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 20 1760 0 0 {name=l207 sig_type=std_logic lab=VST}
-T {I_REF/2, N1 can be slow at the peak} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1760 0 0 {name=MS2P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1790 0 0 {name=l208 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 400 1760 0 1 {name=l209 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 440 1730 0 0 {name=l210 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 440 1760 0 0 {name=l211 sig_type=std_logic lab=VST}
+T {trips about 0.1 V below the armed level of Z} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1760 0 0 {name=MS1N w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1730 0 0 {name=l208 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 400 1760 0 1 {name=l209 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 440 1790 0 0 {name=l210 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 440 1760 0 0 {name=l211 sig_type=std_logic lab=GND}
 T {switch} 480 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1760 0 0 {name=MS2N w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1730 0 0 {name=l212 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 820 1760 0 1 {name=l213 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 860 1790 0 0 {name=l214 sig_type=std_logic lab=S2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1760 0 0 {name=MS1S w=1u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1730 0 0 {name=l212 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 820 1760 0 1 {name=l213 sig_type=std_logic lab=BNO}
+C {lab_pin.sym} 860 1790 0 0 {name=l214 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 1760 0 0 {name=l215 sig_type=std_logic lab=GND}
-T {switch} 900 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1760 0 0 {name=MS2S w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1730 0 0 {name=l216 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1240 1760 0 1 {name=l217 sig_type=std_logic lab=BNO}
-C {lab_pin.sym} 1280 1790 0 0 {name=l218 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1280 1760 0 0 {name=l219 sig_type=std_logic lab=GND}
+T {I_REF/4 limits crowbar while Z arms slowly} 900 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1760 0 0 {name=MS2PS w=1u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1790 0 0 {name=l216 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 1240 1760 0 1 {name=l217 sig_type=std_logic lab=BPO}
+C {lab_pin.sym} 1280 1730 0 0 {name=l218 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1280 1760 0 0 {name=l219 sig_type=std_logic lab=VST}
 T {I_REF/2, N1 can be slow at the peak} 1320 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1760 0 0 {name=MS3PS w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1790 0 0 {name=l220 sig_type=std_logic lab=P3}
-C {lab_pin.sym} 1660 1760 0 1 {name=l221 sig_type=std_logic lab=BPO}
-C {lab_pin.sym} 1700 1730 0 0 {name=l222 sig_type=std_logic lab=VST}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1760 0 0 {name=MS2P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1790 0 0 {name=l220 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1660 1760 0 1 {name=l221 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1700 1730 0 0 {name=l222 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1700 1760 0 0 {name=l223 sig_type=std_logic lab=VST}
-T {about 10 I_REF} 1740 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1920 0 0 {name=MS3P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 0 {name=l224 sig_type=std_logic lab=N3}
-C {lab_pin.sym} -20 1920 0 1 {name=l225 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 20 1890 0 0 {name=l226 sig_type=std_logic lab=P3}
-C {lab_pin.sym} 20 1920 0 0 {name=l227 sig_type=std_logic lab=VST}
+T {switch} 1740 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=MS2N w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 0 {name=l224 sig_type=std_logic lab=N2}
+C {lab_pin.sym} -20 1920 0 1 {name=l225 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 20 1950 0 0 {name=l226 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 20 1920 0 0 {name=l227 sig_type=std_logic lab=GND}
 T {switch} 60 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1920 0 0 {name=MS3N w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1890 0 0 {name=l228 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 400 1920 0 1 {name=l229 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 440 1950 0 0 {name=l230 sig_type=std_logic lab=S3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1920 0 0 {name=MS2S w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1890 0 0 {name=l228 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 400 1920 0 1 {name=l229 sig_type=std_logic lab=BNO}
+C {lab_pin.sym} 440 1950 0 0 {name=l230 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 440 1920 0 0 {name=l231 sig_type=std_logic lab=GND}
-T {switch} 480 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1920 0 0 {name=MS3S w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1890 0 0 {name=l232 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 820 1920 0 1 {name=l233 sig_type=std_logic lab=BNO}
-C {lab_pin.sym} 860 1950 0 0 {name=l234 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 860 1920 0 0 {name=l235 sig_type=std_logic lab=GND}
+T {I_REF/2, N1 can be slow at the peak} 480 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1920 0 0 {name=MS3PS w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1950 0 0 {name=l232 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 820 1920 0 1 {name=l233 sig_type=std_logic lab=BPO}
+C {lab_pin.sym} 860 1890 0 0 {name=l234 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 860 1920 0 0 {name=l235 sig_type=std_logic lab=VST}
 T {about 10 I_REF} 900 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1920 0 0 {name=MS4PS w=3.6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1950 0 0 {name=l236 sig_type=std_logic lab=P4}
-C {lab_pin.sym} 1240 1920 0 1 {name=l237 sig_type=std_logic lab=BPO}
-C {lab_pin.sym} 1280 1890 0 0 {name=l238 sig_type=std_logic lab=VST}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1920 0 0 {name=MS3P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1950 0 0 {name=l236 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1240 1920 0 1 {name=l237 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1280 1890 0 0 {name=l238 sig_type=std_logic lab=P3}
 C {lab_pin.sym} 1280 1920 0 0 {name=l239 sig_type=std_logic lab=VST}
-T {about 80 I_REF} 1320 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1920 0 0 {name=MS4P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1950 0 0 {name=l240 sig_type=std_logic lab=N4}
-C {lab_pin.sym} 1660 1920 0 1 {name=l241 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 1700 1890 0 0 {name=l242 sig_type=std_logic lab=P4}
-C {lab_pin.sym} 1700 1920 0 0 {name=l243 sig_type=std_logic lab=VST}
+T {switch} 1320 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1920 0 0 {name=MS3N w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1890 0 0 {name=l240 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1660 1920 0 1 {name=l241 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1700 1950 0 0 {name=l242 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 1700 1920 0 0 {name=l243 sig_type=std_logic lab=GND}
 T {switch} 1740 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2080 0 0 {name=MS4N w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2050 0 0 {name=l244 sig_type=std_logic lab=N4}
-C {lab_pin.sym} -20 2080 0 1 {name=l245 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 20 2110 0 0 {name=l246 sig_type=std_logic lab=S4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2080 0 0 {name=MS3S w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 0 {name=l244 sig_type=std_logic lab=S3}
+C {lab_pin.sym} -20 2080 0 1 {name=l245 sig_type=std_logic lab=BNO}
+C {lab_pin.sym} 20 2110 0 0 {name=l246 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 2080 0 0 {name=l247 sig_type=std_logic lab=GND}
-T {switch} 60 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2080 0 0 {name=MS4S w=3.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2050 0 0 {name=l248 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 400 2080 0 1 {name=l249 sig_type=std_logic lab=BNO}
-C {lab_pin.sym} 440 2110 0 0 {name=l250 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 440 2080 0 0 {name=l251 sig_type=std_logic lab=GND}
+T {about 10 I_REF} 60 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2080 0 0 {name=MS4PS w=3.6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 2110 0 0 {name=l248 sig_type=std_logic lab=P4}
+C {lab_pin.sym} 400 2080 0 1 {name=l249 sig_type=std_logic lab=BPO}
+C {lab_pin.sym} 440 2050 0 0 {name=l250 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 440 2080 0 0 {name=l251 sig_type=std_logic lab=VST}
 T {about 80 I_REF} 480 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2080 0 0 {name=MS5PS w=0.45u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 2110 0 0 {name=l252 sig_type=std_logic lab=P5}
-C {lab_pin.sym} 820 2080 0 1 {name=l253 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 860 2050 0 0 {name=l254 sig_type=std_logic lab=VST}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2080 0 0 {name=MS4P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2110 0 0 {name=l252 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 820 2080 0 1 {name=l253 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 860 2050 0 0 {name=l254 sig_type=std_logic lab=P4}
 C {lab_pin.sym} 860 2080 0 0 {name=l255 sig_type=std_logic lab=VST}
-T {about 1 uA from the rails} 900 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2080 0 0 {name=MS5P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2110 0 0 {name=l256 sig_type=std_logic lab=N5}
-C {lab_pin.sym} 1240 2080 0 1 {name=l257 sig_type=std_logic lab=N4}
-C {lab_pin.sym} 1280 2050 0 0 {name=l258 sig_type=std_logic lab=P5}
-C {lab_pin.sym} 1280 2080 0 0 {name=l259 sig_type=std_logic lab=VST}
+T {switch} 900 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2080 0 0 {name=MS4N w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2050 0 0 {name=l256 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 1240 2080 0 1 {name=l257 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1280 2110 0 0 {name=l258 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 1280 2080 0 0 {name=l259 sig_type=std_logic lab=GND}
 T {switch} 1320 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2080 0 0 {name=MS5N w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 2050 0 0 {name=l260 sig_type=std_logic lab=N5}
-C {lab_pin.sym} 1660 2080 0 1 {name=l261 sig_type=std_logic lab=N4}
-C {lab_pin.sym} 1700 2110 0 0 {name=l262 sig_type=std_logic lab=S5}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2080 0 0 {name=MS4S w=3.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2050 0 0 {name=l260 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 1660 2080 0 1 {name=l261 sig_type=std_logic lab=BNO}
+C {lab_pin.sym} 1700 2110 0 0 {name=l262 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1700 2080 0 0 {name=l263 sig_type=std_logic lab=GND}
-T {switch} 1740 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2240 0 0 {name=MS5S w=0.45u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2210 0 0 {name=l264 sig_type=std_logic lab=S5}
-C {lab_pin.sym} -20 2240 0 1 {name=l265 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 20 2270 0 0 {name=l266 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 20 2240 0 0 {name=l267 sig_type=std_logic lab=GND}
+T {about 80 I_REF} 1740 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2240 0 0 {name=MS5PS w=0.45u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 0 {name=l264 sig_type=std_logic lab=P5}
+C {lab_pin.sym} -20 2240 0 1 {name=l265 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 2210 0 0 {name=l266 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 20 2240 0 0 {name=l267 sig_type=std_logic lab=VST}
 T {about 1 uA from the rails} 60 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2240 0 0 {name=MPKLP w=0.45u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 2270 0 0 {name=l268 sig_type=std_logic lab=P6}
-C {lab_pin.sym} 400 2240 0 1 {name=l269 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 440 2210 0 0 {name=l270 sig_type=std_logic lab=VST}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2240 0 0 {name=MS5P w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 2270 0 0 {name=l268 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 400 2240 0 1 {name=l269 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 440 2210 0 0 {name=l270 sig_type=std_logic lab=P5}
 C {lab_pin.sym} 440 2240 0 0 {name=l271 sig_type=std_logic lab=VST}
-T {tens of uA, limits crowbar in the driver} 480 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2240 0 0 {name=MPKP w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 2270 0 0 {name=l272 sig_type=std_logic lab=PK}
-C {lab_pin.sym} 820 2240 0 1 {name=l273 sig_type=std_logic lab=N5}
-C {lab_pin.sym} 860 2210 0 0 {name=l274 sig_type=std_logic lab=P6}
-C {lab_pin.sym} 860 2240 0 0 {name=l275 sig_type=std_logic lab=VST}
-T {minimum gate for a fast input} 900 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2240 0 0 {name=MPKN w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2210 0 0 {name=l276 sig_type=std_logic lab=PK}
-C {lab_pin.sym} 1240 2240 0 1 {name=l277 sig_type=std_logic lab=N5}
-C {lab_pin.sym} 1280 2270 0 0 {name=l278 sig_type=std_logic lab=S6}
+T {switch} 480 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2240 0 0 {name=MS5N w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2210 0 0 {name=l272 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 820 2240 0 1 {name=l273 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 860 2270 0 0 {name=l274 sig_type=std_logic lab=S5}
+C {lab_pin.sym} 860 2240 0 0 {name=l275 sig_type=std_logic lab=GND}
+T {switch} 900 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2240 0 0 {name=MS5S w=0.45u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2210 0 0 {name=l276 sig_type=std_logic lab=S5}
+C {lab_pin.sym} 1240 2240 0 1 {name=l277 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1280 2270 0 0 {name=l278 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 2240 0 0 {name=l279 sig_type=std_logic lab=GND}
-T {minimum gate for a fast input} 1320 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2240 0 0 {name=MPKLN w=0.45u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 2210 0 0 {name=l280 sig_type=std_logic lab=S6}
-C {lab_pin.sym} 1660 2240 0 1 {name=l281 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 1700 2270 0 0 {name=l282 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1700 2240 0 0 {name=l283 sig_type=std_logic lab=GND}
+T {about 1 uA from the rails} 1320 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2240 0 0 {name=MPKLP w=0.45u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 2270 0 0 {name=l280 sig_type=std_logic lab=P6}
+C {lab_pin.sym} 1660 2240 0 1 {name=l281 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1700 2210 0 0 {name=l282 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1700 2240 0 0 {name=l283 sig_type=std_logic lab=VST}
 T {tens of uA, limits crowbar in the driver} 1740 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=CWPA C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2370 0 0 {name=l284 sig_type=std_logic lab=PA}
-C {lab_pin.sym} 0 2430 0 0 {name=l285 sig_type=std_logic lab=GND}
-T {PA route} 60 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2400 0 0 {name=CWPB C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 0 {name=l286 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 420 2430 0 0 {name=l287 sig_type=std_logic lab=GND}
-T {PB route} 480 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2400 0 0 {name=CWRG C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840 2370 0 0 {name=l288 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 840 2430 0 0 {name=l289 sig_type=std_logic lab=GND}
-T {RANGE route} 900 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2400 0 0 {name=CWRS C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260 2370 0 0 {name=l290 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1260 2430 0 0 {name=l291 sig_type=std_logic lab=GND}
-T {RST route} 1320 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2400 0 0 {name=CWBP C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680 2370 0 0 {name=l292 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1680 2430 0 0 {name=l293 sig_type=std_logic lab=GND}
-T {VBP route} 1740 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2560 0 0 {name=CWBN C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2530 0 0 {name=l294 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 0 2590 0 0 {name=l295 sig_type=std_logic lab=GND}
-T {VBN route} 60 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2560 0 0 {name=CWVD C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 420 2530 0 0 {name=l296 sig_type=std_logic lab=VD}
-C {lab_pin.sym} 420 2590 0 0 {name=l297 sig_type=std_logic lab=GND}
-T {VD route} 480 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2560 0 0 {name=CWVN C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840 2530 0 0 {name=l298 sig_type=std_logic lab=VDN}
-C {lab_pin.sym} 840 2590 0 0 {name=l299 sig_type=std_logic lab=GND}
-T {VDN route} 900 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2560 0 0 {name=CWPK C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260 2530 0 0 {name=l300 sig_type=std_logic lab=PK}
-C {lab_pin.sym} 1260 2590 0 0 {name=l301 sig_type=std_logic lab=GND}
-T {PK route} 1320 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2560 0 0 {name=CWZ C=1f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680 2530 0 0 {name=l302 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 1680 2590 0 0 {name=l303 sig_type=std_logic lab=GND}
-T {Z route} 1740 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2720 0 0 {name=CWN1 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2690 0 0 {name=l304 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 0 2750 0 0 {name=l305 sig_type=std_logic lab=GND}
-T {N1 route} 60 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2720 0 0 {name=CWN2 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 420 2690 0 0 {name=l306 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 420 2750 0 0 {name=l307 sig_type=std_logic lab=GND}
-T {N2 route} 480 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2720 0 0 {name=CWN3 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840 2690 0 0 {name=l308 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 840 2750 0 0 {name=l309 sig_type=std_logic lab=GND}
-T {N3 route} 900 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2720 0 0 {name=CWN4 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260 2690 0 0 {name=l310 sig_type=std_logic lab=N4}
-C {lab_pin.sym} 1260 2750 0 0 {name=l311 sig_type=std_logic lab=GND}
-T {N4 route} 1320 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2720 0 0 {name=CWN5 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680 2690 0 0 {name=l312 sig_type=std_logic lab=N5}
-C {lab_pin.sym} 1680 2750 0 0 {name=l313 sig_type=std_logic lab=GND}
-T {N5 route} 1740 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2880 0 0 {name=CWVST C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2850 0 0 {name=l314 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 0 2910 0 0 {name=l315 sig_type=std_logic lab=GND}
-T {supply rail} 60 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MPKP w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 0 {name=l284 sig_type=std_logic lab=PK}
+C {lab_pin.sym} -20 2400 0 1 {name=l285 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 20 2370 0 0 {name=l286 sig_type=std_logic lab=P6}
+C {lab_pin.sym} 20 2400 0 0 {name=l287 sig_type=std_logic lab=VST}
+T {minimum gate for a fast input} 60 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2400 0 0 {name=MPKN w=0.45u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2370 0 0 {name=l288 sig_type=std_logic lab=PK}
+C {lab_pin.sym} 400 2400 0 1 {name=l289 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 440 2430 0 0 {name=l290 sig_type=std_logic lab=S6}
+C {lab_pin.sym} 440 2400 0 0 {name=l291 sig_type=std_logic lab=GND}
+T {minimum gate for a fast input} 480 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2400 0 0 {name=MPKLN w=0.45u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2370 0 0 {name=l292 sig_type=std_logic lab=S6}
+C {lab_pin.sym} 820 2400 0 1 {name=l293 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 860 2430 0 0 {name=l294 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 860 2400 0 0 {name=l295 sig_type=std_logic lab=GND}
+T {tens of uA, limits crowbar in the driver} 900 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 2400 0 0 {name=CWPA C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260 2370 0 0 {name=l296 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 1260 2430 0 0 {name=l297 sig_type=std_logic lab=GND}
+T {PA route} 1320 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 2400 0 0 {name=CWPB C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1680 2370 0 0 {name=l298 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1680 2430 0 0 {name=l299 sig_type=std_logic lab=GND}
+T {PB route} 1740 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2560 0 0 {name=CWRG C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 2530 0 0 {name=l300 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 0 2590 0 0 {name=l301 sig_type=std_logic lab=GND}
+T {RANGE route} 60 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 2560 0 0 {name=CWRS C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 420 2530 0 0 {name=l302 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 420 2590 0 0 {name=l303 sig_type=std_logic lab=GND}
+T {RST route} 480 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 2560 0 0 {name=CWBP C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 840 2530 0 0 {name=l304 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 840 2590 0 0 {name=l305 sig_type=std_logic lab=GND}
+T {VBP route} 900 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 2560 0 0 {name=CWBN C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260 2530 0 0 {name=l306 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1260 2590 0 0 {name=l307 sig_type=std_logic lab=GND}
+T {VBN route} 1320 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 2560 0 0 {name=CWVD C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1680 2530 0 0 {name=l308 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 1680 2590 0 0 {name=l309 sig_type=std_logic lab=GND}
+T {VD route} 1740 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2720 0 0 {name=CWVN C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 2690 0 0 {name=l310 sig_type=std_logic lab=VDN}
+C {lab_pin.sym} 0 2750 0 0 {name=l311 sig_type=std_logic lab=GND}
+T {VDN route} 60 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 2720 0 0 {name=CWPK C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 420 2690 0 0 {name=l312 sig_type=std_logic lab=PK}
+C {lab_pin.sym} 420 2750 0 0 {name=l313 sig_type=std_logic lab=GND}
+T {PK route} 480 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 2720 0 0 {name=CWZ C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 840 2690 0 0 {name=l314 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 840 2750 0 0 {name=l315 sig_type=std_logic lab=GND}
+T {Z route} 900 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 2720 0 0 {name=CWN1 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260 2690 0 0 {name=l316 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1260 2750 0 0 {name=l317 sig_type=std_logic lab=GND}
+T {N1 route} 1320 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 2720 0 0 {name=CWN2 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1680 2690 0 0 {name=l318 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1680 2750 0 0 {name=l319 sig_type=std_logic lab=GND}
+T {N2 route} 1740 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2880 0 0 {name=CWN3 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 2850 0 0 {name=l320 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 0 2910 0 0 {name=l321 sig_type=std_logic lab=GND}
+T {N3 route} 60 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 2880 0 0 {name=CWN4 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 420 2850 0 0 {name=l322 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 420 2910 0 0 {name=l323 sig_type=std_logic lab=GND}
+T {N4 route} 480 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 2880 0 0 {name=CWN5 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 840 2850 0 0 {name=l324 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 840 2910 0 0 {name=l325 sig_type=std_logic lab=GND}
+T {N5 route} 900 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 2880 0 0 {name=CWVST C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260 2850 0 0 {name=l326 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1260 2910 0 0 {name=l327 sig_type=std_logic lab=GND}
+T {supply rail} 1320 2860 0 0 0.2 0.2 {}
