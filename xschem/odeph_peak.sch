@@ -162,12 +162,12 @@ C {lab_pin.sym} -20 800 0 1 {name=l91 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 830 0 0 {name=l92 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 800 0 0 {name=l93 sig_type=std_logic lab=GND}
 T {0.05 I_REF, always on} 60 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 800 0 0 {name=MFB w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 800 0 0 {name=MFB w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 770 0 0 {name=l94 sig_type=std_logic lab=FT}
 C {lab_pin.sym} 400 800 0 1 {name=l95 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 440 830 0 0 {name=l96 sig_type=std_logic lab=FBS}
 C {lab_pin.sym} 440 800 0 0 {name=l97 sig_type=std_logic lab=GND}
-T {5 I_REF brings VD up with ATT after power-up} 480 780 0 0 0.2 0.2 {}
+T {10 I_REF brings VD up with ATT within a millisecond of power-up} 480 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MFBS w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 770 0 0 {name=l98 sig_type=std_logic lab=FBS}
 C {lab_pin.sym} 820 800 0 1 {name=l99 sig_type=std_logic lab=RSTL}
