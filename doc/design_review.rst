@@ -133,3 +133,76 @@ is recorded rather than held by a row is a make target, and its last result is i
        peak. The budget uses 0.61 rad and 7.6 mV.
      - ``capture`` row (``peak`` bench); ``tests/test_measure.py`` checks the closure
        ratio from a known lag
+   * - DR-16
+     - high
+     - PK's arming edge drew up to 160 uA for about 1 us (0.48 nJ a half cycle) and the armed
+       comparator 13 nA over idle (0.15 nJ at 100 Hz, more on a slower vibration), so the
+       harvester lost 0.39 nJ a half cycle at 0.35 V. The whole-harvester time step
+       collapsed on the same edge.
+     - PK edges of at most 5 pJ, armed current at most 5 nA over idle, and PK through the
+       sequencer's threshold region in at most 50 ns.
+     - ``pk_edge_energy``, ``pk_armed`` and ``pk_edge_time`` rows (``pkedge`` bench, tt, ss
+       and ff)
+   * - DR-17
+     - high
+     - eff took storage energy from 0.5 us before ZEN to 10 us after it, so DR-16's costs
+       fell outside it (74.4 % in the window against 62 % over whole half cycles at tt).
+     - eff over whole half cycles, from 50 us after the previous transfer to 50 us after
+       its own, with the no-vibration quiescent added back. The transfer bench also prints
+       the fixed cost of a half cycle.
+     - ``eff`` row (``transfer`` bench); ``tests/test_measure.py`` plants a cost 2 and 4 ms
+       before ZEN and checks that eff falls by it
+   * - DR-18
+     - medium
+     - Resetting V_D onto VMID shared about 2 pC into VMID's 0.94 pF, and ATT's baseline
+       climbed transfer by transfer to about 2.0 V at tt (VMID 1.115 V).
+     - V_D returns to ATT after a transfer without charging VMID.
+     - ``att_baseline`` row (``baseline`` bench, ss, 1.2 V, 20 transfers)
+   * - DR-19
+     - medium
+     - MC2X moved both comparator trips by 4.7 mV at 70 C, so a 3 sigma sample never armed at
+       fast and 0.35 V, where ATT - V_D peaks near 10.6 mV.
+     - The trim acts on the falling side only, and arming is checked under mismatch at fast.
+     - ``arming_fast`` row (ff, 0.35 V, 10 samples)
+   * - DR-20
+     - medium
+     - The latch's loop gain of 1.03 fell below 1 in about one sample in five, leaving no
+       hysteresis.
+     - Loop gain above 1 at 4 sigma, and the comparator's input noise at the arming point
+       set against the hysteresis.
+     - ``hyst_loop_gain`` row (under mismatch); ``noise`` bench (estimate from ``.noise``)
+   * - DR-21
+     - medium
+     - The output PMOS turned off at 4.0 to 4.4 mA of a 4.9 mA peak at fast, and at about
+       3.5 mA in the whole harvester at tt, so the tail rode the body diode with LX 0.6 V
+       above VST for about 95 ns.
+     - A replica-referenced trip on a tail segment, turning off between 0 and 1.5 mA
+       forward at every corner and sample, with the body diode's tail energy printed.
+     - ``diode_turn_off`` row (``diode`` bench, tt, ss and ff, 10 samples), ``reverse`` and
+       ``reverse_mismatch`` rows
+   * - DR-22
+     - medium
+     - LIN dipped to -297 mV for about 20 ns at each SB-to-SA handover, LX stayed above
+       VST + 0.3 V for about 90 ns a transfer, and a change of RANGE during a vibration gave
+       transfers at 35 to 80 % of the peak that lost energy, with LX at -108 mV.
+     - SA and SB wait for each other's gate and fall slowly, with 3 pF on LIN. The node
+       range is held within -50 mV and VST + 0.3 V apart from edges of a few nanoseconds.
+     - ``lin_handover`` row (``energize`` bench); ``make noderange`` and ``make
+       rangechange`` (recorded in ``doc/runs.rst``)
+   * - DR-23
+     - medium
+     - The fast-corner harvest stopped at 9.34 ms, a transfer took about 6,600 time points,
+       and the plain inductor at ngspice's default tolerances stopped at 1.05 ms. CI capped
+       four rows instead of judging them.
+     - Clean edges first, a leaner sequencer, solver tolerances from a recorded tightening
+       run, and benches that hold only the blocks that set their figure (the capture
+       bench holds the reference, the peak detector and the path to SA's gate).
+     - ``make tolerance`` (recorded in ``doc/runs.rst``); every whole-harvester row runs in
+       CI with no cap below its need
+   * - DR-24
+     - low
+     - The follower's loop-gain bench needed nodesets fitted to tt and ss, and had no
+       operating point at ss.
+     - The bench reaches its operating point at every corner without fitted nodesets.
+     - ``delay_stability`` row (``delay`` bench, every corner, both ranges) and
+       odeph_peak's own configuration (``delay_block`` bench)
