@@ -2,7 +2,8 @@
 
 Each step is a latch of one complex gate and an inverter. The phase toggles through two
 latches that never change together: SA and SB take the phase at energize, and the phase
-takes SA and SB once energize has ended. Timers are rhigh into cmim, read by long inverters.
+takes SA and SB in the empty step. Timers are rhigh into cmim, read by long inverters.
+POR breaks the loop of every latch, so nothing in the cell is bistable while it is asserted.
 """
 
 import sys
@@ -15,29 +16,31 @@ for name, kind in [("PK", "in"), ("ZC", "in"), ("LX", "in"), ("BGA", "in"), ("BG
                    ("RST", "out"), ("VST", "inout"), ("GND", "inout")]:
     c.port(name, kind)
 
-# inputs
+# reset and wait step
 c.inv("POR", "por_b")
+c.nor(["ZEN", "deenergize", "POR"], "ready", note="wait step out of reset, gates PK and the below-ground flags")
 
 # PK drives only the armed and energize latches, through one long device each: a weak NMOS
 # arms above about 0.7 VST and a weak PMOS starts below about 0.2 VST, so a PK that rests
 # mid-rail does neither and draws about a microampere
 pk_arm = Pin("PK", n="0.5u/16u", note="0.5u/16u, arms only above about 0.7 VST")
 pk_start = Pin("PK", p="0.5u/12u", note="0.5u/12u, starts only below about 0.2 VST")
-c.gate("armed_b", ("s", "idle", "por_b", ("p", "armed", pk_arm)), note="armed latch, set while PK is high")
+# PK's long device sits next to the output, so its channel charge lands on driven nodes when
+# PK falls outside the wait step
+c.gate("armed_b", ("s", ("p", "armed", pk_arm), "ready"), note="armed latch, set while PK is high")
 c.inv("armed_b", "armed")
 
 # energize once armed and PK is low; ends at de-energize, or at blanking without ZC (abort)
-c.gate("energize", ("s", ("p", "armed_b", pk_start),
-                    ("p", "energize_b", "deenergize", "POR", ("s", "blank_done", "zc_seen_b"))),
-       note="energize latch, set-dominant")
+c.gate("energize", ("p", "POR", ("s", ("p", "armed_b", pk_start),
+                                 ("p", "energize_b", "deenergize", ("s", "blank_done", "zc_seen_b")))),
+       note="energize latch, POR first, then set")
 c.inv("energize", "energize_b")
-c.inv("energize_b", "ZEN", "1u", "2u", note="ZCD enable, also drives the blank and limit resistors")
+c.inv("energize_b", "ZEN", "1u", "2u", note="ZCD enable, also drives the limit resistor")
 c.gate("zc_seen_b", ("s", "ZEN", ("p", "zc_seen", "ZC")), note="ZC has risen in this energize step")
 c.inv("zc_seen_b", "zc_seen")
 
 # blanking and energize timeout
-c.timer("ZEN", "energize_b", "blank_rc", "blank_done_b", "245u", "18u", "300 ns ZC blanking")
-c.inv("blank_done_b", "blank_done")
+c.timer("energize", "energize_b", "blank_rc", "blank_done", "245u", "18u", "300 ns ZC blanking", falling=True)
 c.timer("ZEN", "energize_b", "limit_rc", "limit_b", "1250u", "36u", "energize timeout, at least 3 us at ff")
 c.nand(["ZC", "limit_b"], "zc_end", note="ZC low, or the timeout")
 
@@ -45,8 +48,6 @@ c.nand(["ZC", "limit_b"], "zc_end", note="ZC low, or the timeout")
 c.gate("deenergize_b", ("s", "end_b", "por_b",
                         ("p", "deenergize", ("s", "blank_done", "zc_seen", "zc_end"))), note="de-energize latch")
 c.inv("deenergize_b", "deenergize", "1u", "2u", note="also drives the empty timeout resistor")
-c.nor(["ZEN", "deenergize"], "idle")
-c.nor(["ZEN", "deenergize_b"], "dumping", note="de-energize after energize has ended")
 
 # empty step: LX has risen in this transfer and is back under VST/2, or the timeout
 c.gate("lx_seen_b", ("s", "deenergize", ("p", "lx_seen", "LX")), note="LX has risen in this transfer")
@@ -57,16 +58,16 @@ c.gate("empty", ("p", "deenergize_b", ("s", ("p", "lx_seen_b", "LX"), "timeout_b
 c.inv("empty", "empty_b")
 c.timer("empty", "empty_b", "end_rc", "end_b", "162u", "11.5u", "100 ns empty step")
 
-# phase, taken from SA and SB once energize has ended, or swapped by a below-ground flag
-c.gate("phase_b", ("p", "phase_a", ("s", "dumping", "SB"), ("s", "idle", "BGB"), "POR"),
+# phase, taken from SA and SB in the empty step, or swapped by a below-ground flag
+c.gate("phase_b", ("p", "phase_a", ("s", "empty", "SB"), ("s", "ready", "BGB"), "POR"),
        note="phase latch, POR to phase A")
-c.gate("phase_a", ("p", "phase_b", ("s", "dumping", "SA"), ("s", "idle", "BGA")))
+c.gate("phase_a", ("p", "phase_b", ("s", "empty", "SA"), ("s", "ready", "BGA")))
 
-# input switches: the rising terminal in energize, the grounded one when idle; the latch
-# releases one output only after the other has fallen
-c.gate("SA", ("p", "SB", ("s", "ZEN", "phase_b"), ("s", "idle", "phase_a")), "0.5u", "1.5u",
-       note="SA and SB latch")
-c.gate("SB", ("p", "SA", ("s", "ZEN", "phase_a"), ("s", "idle", "phase_b")), "0.5u", "1.5u")
+# input switches: the rising terminal in energize, the grounded one in the wait step; the
+# latch releases one output only after the other has fallen
+c.gate("SA", ("p", "SB", ("s", "ZEN", "phase_b"), ("s", "ready", "phase_a"), "POR"), "0.5u", "1.5u",
+       note="SA and SB latch, POR to SB")
+c.gate("SB", ("p", "SA", ("s", "ZEN", "phase_a"), ("s", "ready", "phase_b")), "0.5u", "1.5u")
 
 # clamps, ground switch, peak detector reset
 c.nand(["phase_a", "deenergize_b"], "GA", "1u", "2u", note="GA in phase B and from de-energize on")

@@ -87,13 +87,18 @@ class Cell:
     def nor(self, ins, y, wn="0.5u", wp="1u", note=""):
         self.gate(y, ("p", *ins), wn, wp, note=note)
 
-    def timer(self, drive, drive_b, node, out_b, length, side, note):
+    def timer(self, drive, drive_b, node, out, length, side, note, falling=False):
         # rhigh into cmim from a logic node, cleared at once when the drive falls, and read by
-        # a long-channel inverter
-        self.raw(f"R{node} {drive} {node} rhigh w=0.5u l={length} ; {note}")
+        # a long-channel inverter. A falling timer runs from drive_b down from VST, so its
+        # reader gives the active-high output without another inverter.
+        source = drive_b if falling else drive
+        self.raw(f"R{node} {source} {node} rhigh w=0.5u l={length} ; {note}")
         self.raw(f"C{node} {node} GND cap_cmim w={side} l={side} ; {side} square")
-        self.mos("n", node, drive_b, "GND", "1u", note="clears the timer, so its reader never idles mid-rail")
-        self.inv(node, out_b, "0.5u", "1.5u", "4u", note="L 4u holds the crowbar current to a few uA")
+        if falling:
+            self.mos("p", node, drive, "VST", "2u", note="clears the timer, so its reader never idles mid-rail")
+        else:
+            self.mos("n", node, drive_b, "GND", "1u", note="clears the timer, so its reader never idles mid-rail")
+        self.inv(node, out, "0.5u", "1.5u", "4u", note="L 4u holds the crowbar current to a few uA")
 
     def write(self, path):
         open(path, "w").write("\n".join(self.lines) + "\n")
