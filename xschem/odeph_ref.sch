@@ -104,18 +104,18 @@ C {lab_pin.sym} -20 480 0 1 {name=l59 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 510 0 0 {name=l60 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 480 0 0 {name=l61 sig_type=std_logic lab=GND}
 T {1u/40u, so 1u/10u sinks I_REF} 60 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 480 0 0 {name=MPNB w=2u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 480 0 0 {name=MPNS w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 510 0 0 {name=l62 sig_type=std_logic lab=VBNB}
-C {lab_pin.sym} 400 480 0 1 {name=l63 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 400 480 0 1 {name=l63 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 440 450 0 0 {name=l64 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 440 480 0 0 {name=l65 sig_type=std_logic lab=VST}
-T {2 I_REF} 480 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 480 0 0 {name=MPNS w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {off at the POR release; on the VBN side it stopped the refstart run at ff} 480 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 480 0 0 {name=MPNB w=2u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 510 0 0 {name=l66 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 820 480 0 1 {name=l67 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 820 480 0 1 {name=l67 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 860 450 0 0 {name=l68 sig_type=std_logic lab=VBNB}
 C {lab_pin.sym} 860 480 0 0 {name=l69 sig_type=std_logic lab=VST}
-T {off at the POR release} 900 460 0 0 0.2 0.2 {}
+T {2 I_REF} 900 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 480 0 0 {name=MNBB w=2u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 450 0 0 {name=l70 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1240 480 0 1 {name=l71 sig_type=std_logic lab=VBN}
