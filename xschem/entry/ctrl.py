@@ -3,7 +3,8 @@
 Each step is a latch of one complex gate and an inverter. The phase toggles through two
 latches that never change together: SA and SB take the phase at energize, and the phase
 takes SA and SB in the empty step. Timers are rhigh into cmim, read by long inverters.
-POR breaks the loop of every latch, so nothing in the cell is bistable while it is asserted.
+POR breaks the loop of every latch, so nothing in the cell is bistable while it is asserted,
+even at a storage voltage where POR reaches only part of VST.
 """
 
 import sys
@@ -16,9 +17,12 @@ for name, kind in [("PK", "in"), ("ZC", "in"), ("LX", "in"), ("BGA", "in"), ("BG
                    ("RST", "out"), ("VST", "inout"), ("GND", "inout")]:
     c.port(name, kind)
 
-# reset and wait step
-c.inv("POR", "por_b")
-c.nor(["ZEN", "deenergize", "POR"], "ready", note="wait step out of reset, gates PK and the below-ground flags")
+# reset and wait step; POR is read by a low-threshold inverter, because below about 0.9 V the
+# reference's POR reaches only half of VST
+c.mos("n", "por_b", "POR", "GND", "2u", note="2u/0.45u against a 0.45u/4u pull-up, reads POR from about a third of VST")
+c.mos("p", "por_b", "POR", "VST", "0.45u", "4u", note="weak pull-up")
+c.inv("por_b", "reset")
+c.nor(["ZEN", "deenergize", "reset"], "ready", note="wait step out of reset, gates PK and the below-ground flags")
 
 # PK drives only the armed and energize latches, through one long device each: a weak NMOS
 # arms above about 0.7 VST and a weak PMOS starts below about 0.2 VST, so a PK that rests
@@ -31,11 +35,13 @@ c.gate("armed_b", ("s", ("p", "armed", pk_arm), "ready"), note="armed latch, set
 c.inv("armed_b", "armed")
 
 # energize once armed and PK is low; ends at de-energize, or at blanking without ZC (abort)
-c.gate("energize", ("p", "POR", ("s", ("p", "armed_b", pk_start),
+c.gate("energize", ("p", "reset", ("s", ("p", "armed_b", pk_start),
                                  ("p", "energize_b", "deenergize", ("s", "blank_done", "zc_seen_b")))),
-       note="energize latch, POR first, then set")
+       note="energize latch, reset first, then set")
 c.inv("energize", "energize_b")
-c.inv("energize_b", "ZEN", "1u", "2u", note="ZCD enable, also drives the limit resistor")
+# ZEN takes reset as well, because the storage step drags an inverter's output up with VST
+# before the gates have gain
+c.nor(["energize_b", "reset"], "ZEN", "1u", "1.5u", note="ZCD enable, also drives the limit resistor")
 c.gate("zc_seen_b", ("s", "ZEN", ("p", "zc_seen", "ZC")), note="ZC has risen in this energize step")
 c.inv("zc_seen_b", "zc_seen")
 
@@ -59,13 +65,13 @@ c.inv("empty", "empty_b")
 c.timer("empty", "empty_b", "end_rc", "end_b", "162u", "11.5u", "100 ns empty step")
 
 # phase, taken from SA and SB in the empty step, or swapped by a below-ground flag
-c.gate("phase_b", ("p", "phase_a", ("s", "empty", "SB"), ("s", "ready", "BGB"), "POR"),
+c.gate("phase_b", ("p", "phase_a", ("s", "empty", "SB"), ("s", "ready", "BGB"), "reset"),
        note="phase latch, POR to phase A")
 c.gate("phase_a", ("p", "phase_b", ("s", "empty", "SA"), ("s", "ready", "BGA")))
 
 # input switches: the rising terminal in energize, the grounded one in the wait step; the
 # latch releases one output only after the other has fallen
-c.gate("SA", ("p", "SB", ("s", "ZEN", "phase_b"), ("s", "ready", "phase_a"), "POR"), "0.5u", "1.5u",
+c.gate("SA", ("p", "SB", ("s", "ZEN", "phase_b"), ("s", "ready", "phase_a"), "reset"), "0.5u", "1.5u",
        note="SA and SB latch, POR to SB")
 c.gate("SB", ("p", "SA", ("s", "ZEN", "phase_a"), ("s", "ready", "phase_b")), "0.5u", "1.5u")
 
