@@ -21,19 +21,19 @@ come before 3 us.
      - Empty timeout (us)
      - End step (ns)
    * - tt, 3.0 V, 27 C
-     - 5.43
-     - 2.88
-     - 117
+     - 5.46
+     - 2.98
+     - 98
    * - ss, 2.5 V, 0 C
-     - 7.87
-     - 4.18
-     - 168
+     - 7.94
+     - 4.31
+     - 139
    * - ff, 3.3 V, 70 C
-     - 3.35
-     - 1.79
-     - 76
+     - 3.38
+     - 1.85
+     - 64
 
-The energize timeout stays above 3 us at fast (3.35 us), so it never races the ZCD, whose
+The energize timeout stays above 3 us at fast (3.38 us), so it never races the ZCD, whose
 decision comes about 2.2 us after energize starts.
 
 Attenuator leak on the low range (DR-14)
