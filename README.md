@@ -39,24 +39,24 @@ their reasons.
 | --- | --- | --- | --- | --- |
 | function_typ | at least 3 correct transfers of each polarity in three cycles, 0.7 V, tt | 3 | `signoff run`, harvest | met |
 | function | the same at every corner | 3 at tt and ss; ff stops with "timestep too small" at 9.3 ms | `signoff run`, harvest | pending (ff) |
-| eff | at least 50 % at 0.7 V, 3.0 V | 74.4 % | `signoff sim transfer --corner tt` | pending (capped in CI) |
+| eff | at least 50 % at 0.7 V, 3.0 V | 81.5 % (81.7 % at ss, 79.6 % at ff) | `signoff sim transfer --corner tt` (and ss, ff) | pending (capped in CI) |
 | pnet | at least 150 nW at 0.7 V, 3.0 V | 538 nW (496 nW at ss) | `signoff run`, harvest | pending (ff) |
 | iq | at most 30 nA, tt | 12.4 nA high range, 11.3 nA low range | `signoff run`, quiescent | met |
 | capture | at least 90 %, 0.35 V, ss, 30 samples | 97.8 % at tt, high range, nominal; not judged at ss in CI; odeph_peak alone 91.2 % (high) and 96.2 % (low), worst of 30 at ss | `signoff sim peak --corner tt`; peakdet block bench, 30 seeds at ss | pending |
-| residual | at most 10 %, 0.35 to 1.2 V | 1.9 % at 0.7 V | `signoff sim transfer --corner tt` | pending (capped in CI) |
+| residual | at most 10 %, 0.35 to 1.2 V | 2.0 % at 0.7 V | `signoff sim transfer --corner tt` | pending (capped in CI) |
 | reverse | at most 2 %, 0.35 to 1.2 V | 1.48 % at 0.35 V, 0.12 % at 1.2 V | `signoff run`, diode | met |
 | startup | at most 2 cycles after the ramp, ss | 0.45 cycle at tt; not judged at ss in CI | `signoff sim startup --corner tt` | pending (capped in CI) |
 | ref_startup | at most 5 ms | 0 ms (settled before the ramp ends) | `signoff run`, refstart | met |
 | delay_stability | at least 60 deg, both ranges | 89.2 deg (high), 89.3 deg (low); no operating point at ss | `signoff run`, delay | pending (ss) |
 | model_agreement | at most 5 pp | the model is not built yet | | pending |
 | pnet_035 (stretch) | at least 0 nW at 0.35 V, model | the model is not built yet | | stretch |
-| eff_stretch (stretch) | at least 60 % at tt | 74.4 % | `signoff sim transfer --corner tt` | stretch |
+| eff_stretch (stretch) | at least 60 % at tt | 81.5 % | `signoff sim transfer --corner tt` | stretch |
 | reverse_mismatch (own) | at most 2 %, 0.35 V, ss and ff, 10 samples | worst 1.16 % (ss) and 1.60 % (ff) | `signoff run`, diode | met |
 | phase_toggle (own) | exactly 3 phase changes in the sequencer's own bench, tt | 3 | `signoff sim sequence --corner tt` | met |
 | att_leak (own) | at most 7 pA, ff, low range | 4.6 pA at ff | `signoff run`, attleak | met |
 
 The whole-harvester decks need ngspice's `trtol=2` to pass the slow edges of PK, which makes
-a 14.5 ms transfer run take about 11 minutes. The sign-off configuration therefore caps the
+a 14.5 ms transfer run take 4 to 5 minutes on one core. The sign-off configuration therefore caps the
 transfer, peak and startup benches at a few minutes so that CI stays near an hour, and those
 rows stand in `signoff/pending` with the figures of their recorded runs.
 
