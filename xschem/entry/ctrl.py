@@ -18,8 +18,8 @@ for name, kind in [("PK", "in"), ("ZC", "in"), ("LX", "in"), ("BGA", "in"), ("BG
     c.port(name, kind)
 
 # reset and wait step; POR is read by a low-threshold inverter, because below about 0.9 V the
-# reference's POR reaches only half of VST
-c.mos("n", "por_b", "POR", "GND", "2u", note="2u/0.45u against a 0.45u/4u pull-up, reads POR from about a third of VST")
+# reference's POR reaches only a quarter to a half of VST
+c.mos("n", "por_b", "POR", "GND", "2u", note="2u/0.45u against a 0.45u/4u pull-up for a low threshold")
 c.mos("p", "por_b", "POR", "VST", "0.45u", "4u", note="weak pull-up")
 c.inv("por_b", "reset")
 c.nor(["ZEN", "deenergize", "reset"], "ready", note="wait step out of reset, gates PK and the below-ground flags")
