@@ -1,8 +1,8 @@
 * ODEPH powerup: whole harvester, storage stepped from 0 to vdd in 0.5 us, no vibration
 .param vdd=3.0 hi=1
 .param cpz=20n
-* ngspice's default tolerances stop this deck where the sequencer's latches resolve below 1 V
-* and at the POR release, so it keeps the tolerances of the other whole-harvester decks.
+* ngspice's default tolerances stop this deck during the storage step at tt and ss and within
+* 0.15 ms at ff, so it keeps the tolerances of the other whole-harvester decks.
 .options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2
 .include spice/odeph.spice
 .include benches/parts.spice
