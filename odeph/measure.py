@@ -143,7 +143,9 @@ def true_peak(waves, begin, closure, sign):
     after = waves.time >= closure
     time, current = waves.time[after], sign * waves.source[after]
     ending = np.flatnonzero(current <= 0)
-    stop = len(time) if len(ending) == 0 else ending[0] + 1
+    if len(ending) == 0:
+        raise MeasureError(f"the run ends at {waves.time[-1]:.6g} s, before the unloaded piezo's peak after the closure at {closure:.6g} s")
+    stop = ending[0] + 1
     charge = np.concatenate(([0.0], np.cumsum(np.diff(time[:stop]) * 0.5 * (current[1:stop] + current[:stop - 1]))))
     onward = sign * value_at(waves, waves.piezo, closure) + max(0.0, float(np.max(charge))) / C_PIEZO
     return max(reached, onward)

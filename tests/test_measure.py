@@ -110,6 +110,15 @@ def test_early_closure_uses_the_unloaded_peak(tmp_path):
     assert first.capture < 0.95
 
 
+def test_run_cut_before_the_unloaded_peak_fails(tmp_path):
+    # An early closure with the waveforms cut 10 us later: the true peak is unknown, never the closure.
+    table, known, _ = lc.run([lc.HalfCycle(-0.5, 0.7, 0.02)], amp=0.35)
+    table = table[table[:, 0] < known[0]["start"] + 10e-6]
+    waves = measure.read(lc.write(tmp_path / "waves.txt", table))
+    with pytest.raises(MeasureError, match="before the unloaded piezo's peak"):
+        measure.peak_figures(waves)
+
+
 @pytest.mark.parametrize("theta", [0.5, -0.3])
 def test_peak_figure_from_zero(tmp_path, theta):
     # From zero at a source zero crossing the true peak is amp, and closure at theta reads (1 + cos theta)/2.
