@@ -1,7 +1,7 @@
 * odeph_peak comparator trip points and hysteresis, slow ramp of ATT - VD
 
 .param vdd=3.0 hi=1
-.param release=2m start=3m slope=1 low=-5m high=9m
+.param release=1m start=3m slope=1 low=-5m high=9m
 .param tturn={start + (high - low)/slope}
 .param tstop={tturn + (high - low)/slope}
 .options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 trtol=2

@@ -1,7 +1,7 @@
 * odeph_peak PK edges: supply energy per edge, armed current, edge time, sequencer input as load
 
 .param vdd=3.0 amp=0.35 hi=1
-.param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=3m lag=0.61
+.param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=6m lag=0.61
 .param ipk={amp*twopi*freq*cpz/(1 + cos(lag))}
 .param tpeak={settle + (twopi/2 - lag)/(twopi*freq)}
 .param tstop={tpeak + 0.12/freq}
@@ -19,8 +19,9 @@ rclamp pb 0 1
 rbleed pa 0 100g
 bpiezo pb pa i='time > settle ? ipk*sin(twopi*freq*(time - settle) + lag) : 0'
 
-* reset released 1 ms before the source starts, so the rest current can be taken first
-vrst rstsrc 0 pwl(0 {vdd} {settle - 1m} {vdd} {settle - 1m + 10n} 0)
+* reset released 5 ms before the source starts, so that its hold has ended and the rest current
+* can be taken first
+vrst rstsrc 0 pwl(0 {vdd} {settle - 5m} {vdd} {settle - 5m + 10n} 0)
 rrst rstsrc rst 1k
 vrange rangesrc 0 {hi*vdd}
 rrange rangesrc range 1k
