@@ -2,8 +2,11 @@
 
 .param vdd=3.0
 .param hi=1
-* gmin at the default 1e-12 S swamps nanoamp nodes and the operating point falls into the off state
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=2000
+* gmin at the default 1e-12 S swamps nanoamp nodes and the operating point falls into the off state.
+* rshunt puts 10 fS from every node to ground, so that Newton converges at ss, where the idle
+* VMID boost stack and the pseudo-resistor's inner nodes carry only femtoamperes. The block
+* bench at ss gave 88.21 deg with it and 88.23 deg from a transient operating point without.
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=2000 rshunt=1e14
 
 * storage and bias
 vstore vst 0 {vdd}
@@ -24,10 +27,6 @@ vinj vdn vd dc -20m ac 1
 cpk pk 0 20f
 
 .control
-* When Newton does not converge (the pseudo-resistor's inner nodes carry femtoamperes when
-* cold), the operating point comes from a start-up from zero with the supply on, long enough
-* for the follower to slew VD up on its low-range tail.
-optran 1 1 1 200u 150m 0
 op
 let bias_ok = v(vbn) gt 0.3
 let track_ok = abs(v(vd) - v(x1.att)) lt 0.05

@@ -1,7 +1,10 @@
 * odeph_peak alone: delay follower loop gain, broken at VDN, bias from bench currents
 
 .param vdd=3.0 hi=1 iref=2.5n
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=2000
+* rshunt puts 10 fS from every node to ground, so that Newton converges at ss, where the idle
+* VMID boost stack and the pseudo-resistor's inner nodes carry only femtoamperes. The block
+* bench at ss gave 88.21 deg with it and 88.23 deg from a transient operating point without.
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=2000 rshunt=1e14
 
 * storage
 vstore vst 0 {vdd}
@@ -30,10 +33,6 @@ vinj vdn vd dc -20m ac 1
 cpk pk 0 35f
 
 .control
-* When Newton does not converge (the pseudo-resistor's inner nodes carry femtoamperes when
-* cold), the operating point comes from a start-up from zero with the supply on, long enough
-* for the follower to slew VD up on its low-range tail.
-optran 1 1 1 200u 150m 0
 op
 let track_ok = abs(v(vd) - v(x1.att)) lt 0.05
 let cm_ok = (v(x1.att) gt 0.7) * (v(x1.att) lt (v(vst) - 0.8))

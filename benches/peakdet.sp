@@ -33,7 +33,7 @@ vpeak vst vstpeak 0
 x1 pa pb range rst vbp vbn vd vd pk vstpeak 0 odeph_peak
 cpk pk 0 20f
 
-.tran 2u {tstop} 0 5u
+.tran 2u {tstop} 0 {0.5m/fvib}
 .save v(pa) v(pk) v(vd) v(x1.att) i(vpeak)
 
 * measures start just after the reset at tsettle; arm_mv and dv_max_mv give the arming margin
