@@ -129,7 +129,7 @@ T {about I_REF/4 from the output-stage bias, so the hold cannot end before that 
 C {sg13g2_pr/cap_cmim.sym} 0 640 0 0 {name=CRH w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 610 0 0 {name=l70 sig_type=std_logic lab=RHB}
 C {lab_pin.sym} 0 670 0 0 {name=l71 sig_type=std_logic lab=GND}
-T {150 fF, RSTD falls about 0.6 ms after RSTL at tt} 60 620 0 0 0.2 0.2 {}
+T {150 fF, RSTD falls about 0.6 ms after RSTL at tt once the bias has settled} 60 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 640 0 0 {name=MDIP w=0.45u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 670 0 0 {name=l72 sig_type=std_logic lab=RSTD}
 C {lab_pin.sym} 400 640 0 1 {name=l73 sig_type=std_logic lab=RHB}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 20 1570 0 0 {name=l186 sig_type=std_logic lab=HS}
 C {lab_pin.sym} -20 1600 0 1 {name=l187 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1630 0 0 {name=l188 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 1600 0 0 {name=l189 sig_type=std_logic lab=GND}
-T {I_REF/8, about 2 mV of hysteresis at 27 C} 60 1580 0 0 0.2 0.2 {}
+T {I_REF/8, about 1.5 mV of hysteresis at tt and 1.1 mV at ff} 60 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1600 0 0 {name=MHPS w=0.5u l=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1630 0 0 {name=l190 sig_type=std_logic lab=HP}
 C {lab_pin.sym} 400 1600 0 1 {name=l191 sig_type=std_logic lab=VBP}

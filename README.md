@@ -41,19 +41,27 @@ their reasons.
 | function | the same at every corner | 3 at tt and ss; ff stops with "timestep too small" at 9.3 ms | `signoff run`, harvest | pending (ff) |
 | eff | at least 50 % at 0.7 V, 3.0 V | 74.4 % | `signoff sim transfer --corner tt` | pending (capped in CI) |
 | pnet | at least 150 nW at 0.7 V, 3.0 V | 538 nW (496 nW at ss) | `signoff run`, harvest | pending (ff) |
-| iq | at most 30 nA, tt | 12.4 nA high range, 11.3 nA low range | `signoff run`, quiescent | met |
-| capture | at least 90 %, 0.35 V, ss, 30 samples | 97.8 % at tt, high range, nominal; not judged at ss in CI; odeph_peak alone 91.2 % (high) and 96.2 % (low), worst of 30 at ss | `signoff sim peak --corner tt`; peakdet block bench, 30 seeds at ss | pending |
+| iq | at most 30 nA, tt | 14.6 nA high range, 13.5 nA low range | `signoff sim quiescent --corner tt --at hi=1,0` | met |
+| capture | at least 90 %, 0.35 V, ss, 30 samples | 97.8 % at tt, high range, nominal; not judged at ss in CI; odeph_peak alone 95.3 % (high) and 96.4 % (low), worst of 30 samples at ss | `signoff sim peak --corner tt`; `signoff sim peakdet --corner ss --samples 30 --at amp=0.35 --at hi=1,0` | pending |
 | residual | at most 10 %, 0.35 to 1.2 V | 1.9 % at 0.7 V | `signoff sim transfer --corner tt` | pending (capped in CI) |
 | reverse | at most 2 %, 0.35 to 1.2 V | 1.48 % at 0.35 V, 0.12 % at 1.2 V | `signoff run`, diode | met |
 | startup | at most 2 cycles after the ramp, ss | 0.45 cycle at tt; not judged at ss in CI | `signoff sim startup --corner tt` | pending (capped in CI) |
 | ref_startup | at most 5 ms | 0 ms (settled before the ramp ends) | `signoff run`, refstart | met |
-| delay_stability | at least 60 deg, both ranges | 89.2 deg (high), 89.3 deg (low); no operating point at ss | `signoff run`, delay | pending (ss) |
+| delay_stability | at least 60 deg, both ranges | 88.0 deg (high), 88.2 deg (low); 87.6 deg worst at ff | `signoff sim delay` at tt, ss and ff | met |
 | model_agreement | at most 5 pp | the model is not built yet | | pending |
 | pnet_035 (stretch) | at least 0 nW at 0.35 V, model | the model is not built yet | | stretch |
 | eff_stretch (stretch) | at least 60 % at tt | 74.4 % | `signoff sim transfer --corner tt` | stretch |
 | reverse_mismatch (own) | at most 2 %, 0.35 V, ss and ff, 10 samples | worst 1.16 % (ss) and 1.60 % (ff) | `signoff run`, diode | met |
 | phase_toggle (own) | exactly 3 phase changes in the sequencer's own bench, tt | 3 | `signoff sim sequence --corner tt` | met |
-| att_leak (own) | at most 7 pA, ff, low range | 4.6 pA at ff | `signoff run`, attleak | met |
+| att_leak (own) | at most 7 pA, ff, low range | 0.99 pA at ff | `signoff sim attleak --corner ff --at amp=1.2 --at hi=0` | met |
+| pk_rest (own) | no PK edge at rest after the power-on reset, both ranges | 0 edges at tt, ss and ff | `signoff sim pkrest --at hi=1,0` | met |
+| pk_edge_energy_rise and _fall (own) | at most 5 pJ an edge, 0.35 V | 1.86 pJ and 1.66 pJ; 3.32 pJ worst at ff | `signoff sim pkedge` at tt, ss and ff | met |
+| pk_armed_current (own) | at most 5 nA over rest | 0.94 nA; 1.43 nA worst at ff | `signoff sim pkedge` at tt, ss and ff | met |
+| pk_rise_time and pk_fall_time (own) | at most 50 ns from 10 to 90 % | 11.7 ns and 11.1 ns; 14.7 ns worst (fall at ss) | `signoff sim pkedge` at tt, ss and ff | met |
+| att_baseline (own) | within 20 mV of VMID after 20 transfers, 1.2 V, ss | 1.26 mV at ss | `signoff sim baseline --corner ss --at amp=1.2 --at hi=1` | met |
+| arming_mismatch (own) | at least 90 % capture on the block alone, 0.35 V, ff, 10 samples, both ranges | every sample armed; worst 97.5 % (high) and 94.6 % (low) at ff | `signoff sim peakdet --corner ff --samples 10 --at amp=0.35 --at hi=1,0` | met |
+| hysteresis_mismatch (own) | at least 0.5 mV in every sample, 20 samples | 1.21 mV worst at tt; 0.81 mV worst at ff | `signoff sim hyst --samples 20` at tt, ss and ff | met |
+| hysteresis_spread (own) | sigma over mean at most 0.25, 20 samples | 0.106 at tt; 0.131 worst at ff | `signoff sim hyst --samples 20` at tt, ss and ff | met |
 
 The whole-harvester decks need ngspice's `trtol=2` to pass the slow edges of PK, which makes
 a 14.5 ms transfer run take about 11 minutes. The sign-off configuration therefore caps the
