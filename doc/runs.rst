@@ -91,6 +91,16 @@ The least sample, 0.81 mV at fast, is still about ten times the estimated input 
 rows ``hysteresis_mismatch`` and ``hysteresis_spread`` hold the least sample above 0.5 mV and
 sigma over mean under 0.25.
 
+odeph_peak at the crossings
+---------------------------
+
+``signoff sim make/crossings.toml <bench> --corner <crossing> --schematic`` ran the block's
+benches once at ff_low (fast, 70 C, 2.5 V), ff_wcs (fast with worst-case passives) and ss_bcs
+(slow with best-case passives), on both ranges. ``pkrest`` counted no PK edge after the
+power-on reset at any of them. ``delay`` gave 87.6 to 88.5 deg of phase margin, and
+``peakdet`` at 0.35 V over 10 mismatch samples armed in every sample and closed at 96.4 % or
+more of the true peak.
+
 Not run yet
 -----------
 
