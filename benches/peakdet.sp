@@ -29,12 +29,11 @@ rrst rstsrc rst 1k
 vrange rangesrc 0 {hi*vdd}
 rrange rangesrc range 1k
 
-vpeak vst vstpeak 0
-x1 pa pb range rst vbp vbn vd vd pk vstpeak 0 odeph_peak
+x1 pa pb range rst vbp vbn vd vd pk vst 0 odeph_peak
 cpk pk 0 20f
 
 .tran 2u {tstop} 0 {0.5m/fvib}
-.save v(pa) v(pk) v(vd) v(x1.att) i(vpeak)
+.save v(pa) v(pk) v(vd) v(x1.att)
 
 * measures start just after the reset at tsettle; arm_mv and dv_max_mv give the arming margin
 .meas tran tarm when v(pk)=1.2 rise=1 from=3.01m
@@ -49,6 +48,4 @@ cpk pk 0 20f
 .meas tran arm_mv param='(vatt_arm-vdel_arm)*1e3'
 .meas tran dv_max_mv param='dv_max*1e3'
 .meas tran dpk_mv param='(vatt-vdel)*1e3'
-.meas tran ipeak avg i(vpeak) from=3.02m to=3.08m
-.meas tran iq_peak_na param='ipeak*1e9'
 .end
