@@ -201,7 +201,7 @@ C {lab_pin.sym} 860 930 0 0 {name=l116 sig_type=std_logic lab=FT}
 C {lab_pin.sym} 820 960 0 1 {name=l117 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 860 990 0 0 {name=l118 sig_type=std_logic lab=FBS}
 C {lab_pin.sym} 860 960 0 0 {name=l119 sig_type=std_logic lab=GND}
-T {10 I_REF brings VD up with ATT within a millisecond of power-up} 900 940 0 0 0.2 0.2 {}
+T {10 I_REF brings VD up to ATT after power-up, within the hold} 900 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 960 0 0 {name=MFBS w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 930 0 0 {name=l120 sig_type=std_logic lab=FBS}
 C {lab_pin.sym} 1240 960 0 1 {name=l121 sig_type=std_logic lab=RSTD}
