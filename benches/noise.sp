@@ -18,7 +18,7 @@ rrange rangesrc range 1k
 
 * VD is ATT minus the input, so ATT - VD is the input itself and the follower's noise stays
 * out. The input sits at the comparator's rising trip (the hyst bench gives it per corner).
-.param trip=1.8m
+.param trip=3m
 vin vinp 0 dc {trip} ac 1
 bvd vdsrc 0 v = v(x1.att) - v(vinp)
 rvd vdsrc vd 1k

@@ -302,12 +302,12 @@ C {lab_pin.sym} 1660 1440 0 1 {name=l183 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1700 1470 0 0 {name=l184 sig_type=std_logic lab=HS}
 C {lab_pin.sym} 1700 1440 0 0 {name=l185 sig_type=std_logic lab=GND}
 T {on while N1 is high} 1740 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MHN w=0.5u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MHN w=0.5u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l186 sig_type=std_logic lab=HS}
 C {lab_pin.sym} -20 1600 0 1 {name=l187 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1630 0 0 {name=l188 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 1600 0 0 {name=l189 sig_type=std_logic lab=GND}
-T {I_REF/8, about 1.5 mV of hysteresis at tt and 1.1 mV at ff} 60 1580 0 0 0.2 0.2 {}
+T {I_REF/4} 60 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1600 0 0 {name=MHPS w=0.5u l=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1630 0 0 {name=l190 sig_type=std_logic lab=HP}
 C {lab_pin.sym} 400 1600 0 1 {name=l191 sig_type=std_logic lab=VBP}
