@@ -4,7 +4,9 @@
 .param release=1m start=3m slope=1 low=-5m high=9m
 .param tturn={start + (high - low)/slope}
 .param tstop={tturn + (high - low)/slope}
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 trtol=2
+* trtol at 2, as in the harvester decks, let one mismatch sample stop with "timestep too small" on
+* the reference's npn13G2 at its falling trip; 1 passes it
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 trtol=1
 
 * storage and bias
 vstore vst 0 {vdd}
