@@ -10,7 +10,9 @@
 .param ipk='amp*2*3.14159265*fvib*cpz/(1+cos(phase0))'
 .param tpeak='tsettle + (3.14159265-phase0)/(2*3.14159265*fvib)'
 .param tstop='tpeak + 0.25/fvib'
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 trtol=2
+* trtol at 2 let one mismatch sample at ss stop with "timestep too small" on the reference's
+* npn13G2 at PK's fall; 1 passes it
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 trtol=1
 
 * storage and bias, VBP and VBN from the reference so the delay tracks R and C
 vstore vst 0 {vdd}
