@@ -49,7 +49,7 @@ Comparator noise and hysteresis (DR-20)
 ---------------------------------------
 
 ``signoff sim signoff/odeph.toml noise --corner <corner> --schematic`` holds ATT - VD at
-1.8 mV, near the rising trip, holds the decision node Z at VST/2 and reads its current. The
+3 mV, near the rising trip, holds the decision node Z at VST/2 and reads its current. The
 comparator's input noise is then its integrated output noise from 10 Hz to 10 kHz over the
 transconductance into Z. ngspice's devices are silent in transient and the comparator
 switches, so this is an estimate from ``.noise`` at one operating point, not a noise figure
@@ -68,28 +68,30 @@ gives the loop gain's margin.
      - Mean minus 4 sigma (mV)
      - Least sample (mV)
    * - tt, 3.0 V, 27 C
-     - 88
-     - 1.54
-     - 1.475 and 0.156
-     - 0.85
-     - 1.21
+     - 90
+     - 2.43
+     - 2.351 and 0.240
+     - 1.39
+     - 2.00
    * - ss, 2.5 V, 0 C
-     - 92
-     - 1.74
-     - 1.666 and 0.167
-     - 1.00
-     - 1.42
+     - 95
+     - 2.54
+     - 2.450 and 0.251
+     - 1.45
+     - 2.10
    * - ff, 3.3 V, 70 C
-     - 82
-     - 1.15
-     - 1.098 and 0.144
-     - 0.52
-     - 0.81
+     - 84
+     - 2.21
+     - 2.131 and 0.225
+     - 1.23
+     - 1.77
 
 The hysteresis stays positive at 4 sigma at every corner, so the loop gain stays above 1 there.
-The least sample, 0.81 mV at fast, is still about ten times the estimated input noise. The
-rows ``hysteresis_mismatch`` and ``hysteresis_spread`` hold the least sample above 0.5 mV and
-sigma over mean under 0.25.
+The least sample, 1.77 mV at fast, is about twenty times the estimated input noise. The rows
+``hysteresis_mismatch`` and ``hysteresis_spread`` hold the least sample above 0.5 mV and
+sigma over mean under 0.25. The rising trip sits at 3.07 mV at tt and the falling trip at
+0.64 mV, so the follower's own offset at rest stays below the rising trip (see
+``doc/failures/peak-rest-arming-mismatch.md``).
 
 odeph_peak at the crossings
 ---------------------------
@@ -97,9 +99,9 @@ odeph_peak at the crossings
 ``signoff sim make/crossings.toml <bench> --corner <crossing> --schematic`` ran the block's
 benches once at ff_low (fast, 70 C, 2.5 V), ff_wcs (fast with worst-case passives) and ss_bcs
 (slow with best-case passives), on both ranges. ``pkrest`` counted no PK edge after the
-power-on reset at any of them. ``delay`` gave 87.6 to 88.5 deg of phase margin, and
-``peakdet`` at 0.35 V over 10 mismatch samples armed in every sample and closed at 96.4 % or
-more of the true peak.
+power-on reset at any of them, and ``delay`` gave 87.6 to 88.5 deg of phase margin.
+``peakdet`` at 0.35 V over 10 mismatch samples, run before the hysteresis sink was doubled to
+I_REF/4, armed in every sample and closed at 96.4 % or more of the true peak.
 
 Not run yet
 -----------

@@ -307,7 +307,7 @@ C {lab_pin.sym} 20 1570 0 0 {name=l186 sig_type=std_logic lab=HS}
 C {lab_pin.sym} -20 1600 0 1 {name=l187 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1630 0 0 {name=l188 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 1600 0 0 {name=l189 sig_type=std_logic lab=GND}
-T {I_REF/4} 60 1580 0 0 0.2 0.2 {}
+T {I_REF/4, about 2.4 mV of hysteresis at tt and 2.2 mV at ff, above the follower's offset at rest} 60 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1600 0 0 {name=MHPS w=0.5u l=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1630 0 0 {name=l190 sig_type=std_logic lab=HP}
 C {lab_pin.sym} 400 1600 0 1 {name=l191 sig_type=std_logic lab=VBP}

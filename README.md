@@ -55,13 +55,13 @@ their reasons.
 | phase_toggle (own) | exactly 3 phase changes in the sequencer's own bench, tt | 3 | `signoff sim sequence --corner tt` | met |
 | att_leak (own) | at most 7 pA, ff, low range | 0.99 pA at ff | `signoff sim attleak --corner ff --at amp=1.2 --at hi=0` | met |
 | pk_rest (own) | no PK edge at rest after the power-on reset, both ranges | 0 edges at tt, ss and ff | `signoff sim pkrest --at hi=1,0` | met |
-| pk_edge_energy_rise and _fall (own) | at most 5 pJ an edge, 0.35 V, both ranges | 1.86 pJ and 1.66 pJ (high range); 4.22 pJ worst (rise at ff, low range) | `signoff sim pkedge --at hi=1` and `--at hi=0` at tt, ss and ff | met |
-| pk_armed_current (own) | at most 5 nA over rest, both ranges | 0.94 nA (high range); 2.53 nA worst (ff, low range) | `signoff sim pkedge --at hi=1` and `--at hi=0` at tt, ss and ff | met |
-| pk_rise_time and pk_fall_time (own) | at most 50 ns from 10 to 90 %, both ranges | 11.7 ns and 11.1 ns; 14.7 ns worst (fall at ss) | `signoff sim pkedge --at hi=1` and `--at hi=0` at tt, ss and ff | met |
+| pk_edge_energy_rise and _fall (own) | at most 5 pJ an edge, 0.35 V, both ranges | 1.89 pJ and 1.58 pJ (high range); 4.12 pJ worst (rise at ff, low range) | `signoff sim pkedge --at hi=1,0` at tt, ss and ff | met |
+| pk_armed_current (own) | at most 5 nA over rest, both ranges | 0.94 nA (high range); 2.53 nA worst (ff, low range) | `signoff sim pkedge --at hi=1,0` at tt, ss and ff | met |
+| pk_rise_time and pk_fall_time (own) | at most 50 ns from 10 to 90 %, both ranges | 11.7 ns and 11.1 ns; 14.7 ns worst (fall at ss) | `signoff sim pkedge --at hi=1,0` at tt, ss and ff | met |
 | att_baseline (own) | within 20 mV of VMID after 20 transfers, 1.2 V, ss | 1.26 mV at ss | `signoff sim baseline --corner ss --at amp=1.2 --at hi=1` | met |
 | arming_mismatch (own) | at least 90 % capture on the block alone, 0.35 V, ff, 10 samples, both ranges | every sample armed; worst 97.5 % (high) and 94.6 % (low) at ff | `signoff sim peakdet --corner ff --samples 10 --at amp=0.35 --at hi=1,0` | met |
-| hysteresis_mismatch (own) | at least 0.5 mV in every sample, 20 samples | 1.21 mV worst at tt; 0.81 mV worst at ff | `signoff sim hyst --samples 20` at tt, ss and ff | met |
-| hysteresis_spread (own) | sigma over mean at most 0.25, 20 samples | 0.106 at tt; 0.131 worst at ff | `signoff sim hyst --samples 20` at tt, ss and ff | met |
+| hysteresis_mismatch (own) | at least 0.5 mV in every sample, 20 samples | 2.00 mV least at tt; 1.77 mV least at ff | `signoff sim hyst --samples 20` at tt, ss and ff | met |
+| hysteresis_spread (own) | sigma over mean at most 0.25, 20 samples | 0.102 at tt; 0.106 worst at ff | `signoff sim hyst --samples 20` at tt, ss and ff | met |
 
 The whole-harvester decks need ngspice's `trtol=2` to pass the slow edges of PK, which makes
 a 14.5 ms transfer run take about 11 minutes. The sign-off configuration therefore caps the
