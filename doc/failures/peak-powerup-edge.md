@@ -6,4 +6,4 @@ There were three causes, all from bias that was still settling when the reset en
 
 The long reset now has a hold of its own. RSTD stays high until a 150 fF capacitor has been charged from BPO at about I_REF/4, so the hold ends about 0.6 ms after RSTL at tt, and never before the output-stage bias exists. RSTD keeps Z low and the follower's boost tail on, and N3 is held high through the same interval so that the chain rests disarmed. The VMID boost still ends with RSTL. The same bench now counts no PK edge at tt, ss and ff on both ranges.
 
-The whole harvester was checked with copies of benches/quiescent.sp that also save PK and ZEN (storage stepped to its supply, no vibration, 30 ms, high range, schematic). With the previous odeph_peak, PK rose at 1.38 ms and 1.68 ms at tt and fell at 1.44 ms and 5.47 ms, and each fall started an energize. With the hold, neither PK nor ZEN moves after the release at tt, ss or ff. The quiescent current at tt is 14.6 nA with either cell.
+The whole harvester was checked with copies of benches/quiescent.sp that also save PK and ZEN (storage stepped to its supply, no vibration, 30 ms, high range, schematic). With the previous odeph_peak, PK rose at 1.38 ms and 1.68 ms at tt and fell at 1.44 ms and 5.47 ms, and each fall started an energize. With the hold, neither PK nor ZEN moves after the release at tt, ss or ff, and the tt run was repeated after the hysteresis sink was doubled, with the same result. The quiescent current at tt is 14.6 nA with either cell.
