@@ -42,8 +42,66 @@ Attenuator leak on the low range (DR-14)
 ``signoff sim signoff/odeph.toml attleak --corner ff --schematic`` holds PA at 1.2 V after the
 reset on the low range and takes the leak from ATT's droop over 40 ms. The project's row
 ``att_leak`` holds it under 7 pA at fast and 70 C, a tenth of ATT's slowest charging current
-(71 pA at 10 Hz and 1.2 V). The run at fast gave 4.6 pA, with ATT 0.91 V above VMID, more than
-the 0.56 V of the worst case, because VMID sits at 0.90 V at fast rather than at VST/2.
+(71 pA at 10 Hz and 1.2 V). The latest run at fast (``--at amp=1.2 --at hi=0``) gave 0.99 pA,
+with ATT 0.54 V above VMID and VMID at 0.90 V.
+
+Comparator noise and hysteresis (DR-20)
+---------------------------------------
+
+``signoff sim signoff/odeph.toml noise --corner <corner> --schematic`` holds ATT - VD at
+3 mV, near the rising trip, holds the decision node Z at VST/2 and reads its current. The
+comparator's input noise is then its integrated output noise from 10 Hz to 10 kHz over the
+transconductance into Z. ngspice's devices are silent in transient and the comparator
+switches, so this is an estimate from ``.noise`` at one operating point, not a noise figure
+of the running circuit. ``signoff sim signoff/odeph.toml hyst --corner <corner> --schematic
+--samples 20`` ramps ATT - VD slowly up and down and gives the trips and the hysteresis of
+each sample. The hysteresis exists only while the latch's loop gain is above 1, so its spread
+gives the loop gain's margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input noise, estimate (uV rms)
+     - Hysteresis, nominal (mV)
+     - Hysteresis over 20 samples, mean and sigma (mV)
+     - Mean minus 4 sigma (mV)
+     - Least sample (mV)
+   * - tt, 3.0 V, 27 C
+     - 90
+     - 2.43
+     - 2.351 and 0.240
+     - 1.39
+     - 2.00
+   * - ss, 2.5 V, 0 C
+     - 95
+     - 2.54
+     - 2.450 and 0.251
+     - 1.45
+     - 2.10
+   * - ff, 3.3 V, 70 C
+     - 84
+     - 2.21
+     - 2.131 and 0.225
+     - 1.23
+     - 1.77
+
+The hysteresis stays positive at 4 sigma at every corner, so the loop gain stays above 1 there.
+The least sample, 1.77 mV at fast, is about twenty times the estimated input noise. The rows
+``hysteresis_mismatch`` and ``hysteresis_spread`` hold the least sample above 0.5 mV and
+sigma over mean under 0.25. The rising trip sits at 3.07 mV at tt and the falling trip at
+0.64 mV, so the follower's own offset at rest stays below the rising trip (see
+``doc/failures/peak-rest-arming-mismatch.md``).
+
+odeph_peak at the crossings
+---------------------------
+
+``signoff sim make/crossings.toml <bench> --corner <crossing> --schematic`` ran the block's
+benches once at ff_low (fast, 70 C, 2.5 V), ff_wcs (fast with worst-case passives) and ss_bcs
+(slow with best-case passives), on both ranges. ``pkrest`` counted no PK edge after the
+power-on reset at any of them, and ``delay`` gave 87.6 to 88.5 deg of phase margin.
+``peakdet`` at 0.35 V over 10 mismatch samples, run before the hysteresis sink was doubled to
+I_REF/4, armed in every sample and closed at 96.4 % or more of the true peak.
 
 Not run yet
 -----------
