@@ -247,6 +247,13 @@ def early_energizes(waves):
     return int(np.sum(starts < source_start(waves)))
 
 
+def points_per_transfer(waves, count):
+    """Simulator time points from the source start on, over the transfers in that time."""
+    if count < 1:
+        raise MeasureError("no transfer to share the time points")
+    return int(np.count_nonzero(waves.time >= source_start(waves))) / count
+
+
 def transfer_figures(waves):
     """Efficiency over whole half cycles, residual, and the fixed cost of a half cycle, worse polarity."""
     quiescent = quiescent_power(waves)
@@ -258,6 +265,7 @@ def transfer_figures(waves):
         "fixed_nj": 1e9 * worse(found, lambda t: delivered(waves, t.stop) - t.energy_j, max),
         "quiescent_nw": 1e9 * quiescent,
         "n_transfers": len(found),
+        "points_per_transfer": points_per_transfer(waves, len(found)),
     }
 
 

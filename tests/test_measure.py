@@ -37,6 +37,38 @@ def test_transfer_worse_polarity_in_both_orders(tmp_path):
     assert result["residual_pct"] == pytest.approx(7.0, abs=0.2)
 
 
+def midpoints(table, keep):
+    """The table with a midpoint row added after every row that keep selects."""
+    rows = np.flatnonzero(keep[:-1])
+    extra = 0.5 * (table[rows] + table[rows + 1])
+    merged = np.concatenate([table, extra])
+    return merged[np.argsort(merged[:, 0], kind="stable")]
+
+
+def test_points_per_transfer_count_from_the_source_start(tmp_path):
+    halves = [lc.HalfCycle(0.30, 0.72, 0.03), lc.HalfCycle(0.40, 0.64, 0.07)]
+    table, _, _ = lc.run(halves)
+    waves = measure.read(lc.write(tmp_path / "waves.txt", table))
+    start = measure.source_start(waves)
+    after = int(np.count_nonzero(table[:, 0] >= start))
+    assert measure.transfer_figures(waves)["points_per_transfer"] == pytest.approx(after / 2)
+
+    # twice the points after the start doubles the figure, twice the points before leaves it
+    denser = midpoints(table, table[:, 0] >= start)
+    waves = measure.read(lc.write(tmp_path / "after.txt", denser))
+    assert measure.transfer_figures(waves)["points_per_transfer"] == pytest.approx(after, abs=1)
+    denser = midpoints(table, table[:, 0] < start - 20e-6)
+    waves = measure.read(lc.write(tmp_path / "before.txt", denser))
+    assert measure.transfer_figures(waves)["points_per_transfer"] == pytest.approx(after / 2)
+
+
+def test_points_per_transfer_needs_a_transfer(tmp_path):
+    table, _, _ = lc.run([lc.HalfCycle(0.30, 0.72, 0.03)])
+    waves = measure.read(lc.write(tmp_path / "waves.txt", table))
+    with pytest.raises(MeasureError):
+        measure.points_per_transfer(waves, 0)
+
+
 def test_lc_quarter_wave_is_the_whole_closure_energy(tmp_path):
     waves, known, _ = figures(tmp_path, [lc.HalfCycle(0.2, 1.0, 0.0), lc.HalfCycle(0.2, 1.0, 0.0)])
     found = measure.transfers(waves, measure.quiescent_power(waves))

@@ -180,30 +180,30 @@ C {lab_pin.sym} 400 800 0 1 {name=l103 sig_type=std_logic lab=ga_stage1}
 C {lab_pin.sym} 440 830 0 0 {name=l104 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 440 800 0 0 {name=l105 sig_type=std_logic lab=GND}
 T {taper 4} 480 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=MGAP3 w=32u l=0.45u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=MGAP3 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 830 0 0 {name=l106 sig_type=std_logic lab=ga_stage3}
 C {lab_pin.sym} 820 800 0 1 {name=l107 sig_type=std_logic lab=ga_stage2}
 C {lab_pin.sym} 860 770 0 0 {name=l108 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 860 800 0 0 {name=l109 sig_type=std_logic lab=VST}
-T {taper 4} 900 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 800 0 0 {name=MGAN3 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {taper 2} 900 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 800 0 0 {name=MGAN3 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 770 0 0 {name=l110 sig_type=std_logic lab=ga_stage3}
 C {lab_pin.sym} 1240 800 0 1 {name=l111 sig_type=std_logic lab=ga_stage2}
 C {lab_pin.sym} 1280 830 0 0 {name=l112 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 800 0 0 {name=l113 sig_type=std_logic lab=GND}
-T {taper 4} 1320 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 800 0 0 {name=MGAP4 w=128u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {taper 2} 1320 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 800 0 0 {name=MGAP4 w=16u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 830 0 0 {name=l114 sig_type=std_logic lab=ga_gate}
 C {lab_pin.sym} 1660 800 0 1 {name=l115 sig_type=std_logic lab=ga_stage3}
 C {lab_pin.sym} 1700 770 0 0 {name=l116 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1700 800 0 0 {name=l117 sig_type=std_logic lab=VST}
-T {taper 4 into about 4 pF of gate} 1740 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=MGAN4 w=64u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {about 5 ns into 4 pF, the clamp has no tighter edge to meet} 1740 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=MGAN4 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l118 sig_type=std_logic lab=ga_gate}
 C {lab_pin.sym} -20 960 0 1 {name=l119 sig_type=std_logic lab=ga_stage3}
 C {lab_pin.sym} 20 990 0 0 {name=l120 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 960 0 0 {name=l121 sig_type=std_logic lab=GND}
-T {taper 4 into about 4 pF of gate} 60 940 0 0 0.2 0.2 {}
+T {about 5 ns into 4 pF} 60 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 960 0 0 {name=MGA w=1700u l=0.45u ng=170 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 930 0 0 {name=l122 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 400 960 0 1 {name=l123 sig_type=std_logic lab=ga_gate}
@@ -234,30 +234,30 @@ C {lab_pin.sym} -20 1120 0 1 {name=l139 sig_type=std_logic lab=gb_stage1}
 C {lab_pin.sym} 20 1150 0 0 {name=l140 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 1120 0 0 {name=l141 sig_type=std_logic lab=GND}
 T {taper 4} 60 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1120 0 0 {name=MGBP3 w=32u l=0.45u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1120 0 0 {name=MGBP3 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1150 0 0 {name=l142 sig_type=std_logic lab=gb_stage3}
 C {lab_pin.sym} 400 1120 0 1 {name=l143 sig_type=std_logic lab=gb_stage2}
 C {lab_pin.sym} 440 1090 0 0 {name=l144 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 440 1120 0 0 {name=l145 sig_type=std_logic lab=VST}
-T {taper 4} 480 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1120 0 0 {name=MGBN3 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {taper 2} 480 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1120 0 0 {name=MGBN3 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1090 0 0 {name=l146 sig_type=std_logic lab=gb_stage3}
 C {lab_pin.sym} 820 1120 0 1 {name=l147 sig_type=std_logic lab=gb_stage2}
 C {lab_pin.sym} 860 1150 0 0 {name=l148 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 1120 0 0 {name=l149 sig_type=std_logic lab=GND}
-T {taper 4} 900 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1120 0 0 {name=MGBP4 w=128u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {taper 2} 900 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1120 0 0 {name=MGBP4 w=16u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1150 0 0 {name=l150 sig_type=std_logic lab=gb_gate}
 C {lab_pin.sym} 1240 1120 0 1 {name=l151 sig_type=std_logic lab=gb_stage3}
 C {lab_pin.sym} 1280 1090 0 0 {name=l152 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1280 1120 0 0 {name=l153 sig_type=std_logic lab=VST}
-T {taper 4 into about 4 pF of gate} 1320 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1120 0 0 {name=MGBN4 w=64u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {about 5 ns into 4 pF, the clamp has no tighter edge to meet} 1320 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1120 0 0 {name=MGBN4 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1090 0 0 {name=l154 sig_type=std_logic lab=gb_gate}
 C {lab_pin.sym} 1660 1120 0 1 {name=l155 sig_type=std_logic lab=gb_stage3}
 C {lab_pin.sym} 1700 1150 0 0 {name=l156 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1700 1120 0 0 {name=l157 sig_type=std_logic lab=GND}
-T {taper 4 into about 4 pF of gate} 1740 1100 0 0 0.2 0.2 {}
+T {about 5 ns into 4 pF} 1740 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1280 0 0 {name=MGB w=1700u l=0.45u ng=170 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l158 sig_type=std_logic lab=PB}
 C {lab_pin.sym} -20 1280 0 1 {name=l159 sig_type=std_logic lab=gb_gate}
@@ -300,12 +300,12 @@ C {lab_pin.sym} 400 1440 0 1 {name=l183 sig_type=std_logic lab=sn_stage2}
 C {lab_pin.sym} 440 1470 0 0 {name=l184 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 440 1440 0 0 {name=l185 sig_type=std_logic lab=GND}
 T {taper 4} 480 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1440 0 0 {name=MSNP4 w=128u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1440 0 0 {name=MSNP4 w=32u l=0.45u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1470 0 0 {name=l186 sig_type=std_logic lab=sn_gate}
 C {lab_pin.sym} 820 1440 0 1 {name=l187 sig_type=std_logic lab=sn_stage3}
 C {lab_pin.sym} 860 1410 0 0 {name=l188 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 860 1440 0 0 {name=l189 sig_type=std_logic lab=VST}
-T {taper 4 into about 4 pF of gate} 900 1420 0 0 0.2 0.2 {}
+T {closes over a few ns, so LX is not discharged in one step} 900 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1440 0 0 {name=MSNN4 w=64u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1410 0 0 {name=l190 sig_type=std_logic lab=sn_gate}
 C {lab_pin.sym} 1240 1440 0 1 {name=l191 sig_type=std_logic lab=sn_stage3}
