@@ -473,75 +473,99 @@ C {lab_pin.sym} 1240 2400 0 1 {name=l303 sig_type=std_logic lab=main_buffer}
 C {lab_pin.sym} 1280 2370 0 0 {name=l304 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1280 2400 0 0 {name=l305 sig_type=std_logic lab=VST}
 T {turn-off over a few ns, the tail segment takes the current} 1320 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2400 0 0 {name=Mh1 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 2430 0 0 {name=l306 sig_type=std_logic lab=tail_enable_s}
-C {lab_pin.sym} 1660 2400 0 1 {name=l307 sig_type=std_logic lab=armedb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2400 0 0 {name=Mlx_p w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 2430 0 0 {name=l306 sig_type=std_logic lab=lx_low}
+C {lab_pin.sym} 1660 2400 0 1 {name=l307 sig_type=std_logic lab=LX}
 C {lab_pin.sym} 1700 2370 0 0 {name=l308 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1700 2400 0 0 {name=l309 sig_type=std_logic lab=VST}
-T {NOR, on from the first turn-on to the tail's turn-off} 1740 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2560 0 0 {name=Mh2 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2590 0 0 {name=l310 sig_type=std_logic lab=tail_enable}
-C {lab_pin.sym} -20 2560 0 1 {name=l311 sig_type=std_logic lab=tail_done}
-C {lab_pin.sym} 20 2530 0 0 {name=l312 sig_type=std_logic lab=tail_enable_s}
-C {lab_pin.sym} 20 2560 0 0 {name=l313 sig_type=std_logic lab=VST}
-T {NOR pull-up} 60 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2560 0 0 {name=Mh3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2530 0 0 {name=l314 sig_type=std_logic lab=tail_enable}
+T {LX inverter, off while LX sits at VST} 1740 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2560 0 0 {name=Mlx_n w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2530 0 0 {name=l310 sig_type=std_logic lab=lx_low}
+C {lab_pin.sym} -20 2560 0 1 {name=l311 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 20 2590 0 0 {name=l312 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 2560 0 0 {name=l313 sig_type=std_logic lab=GND}
+T {LX inverter} 60 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2560 0 0 {name=Mh1 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 2590 0 0 {name=l314 sig_type=std_logic lab=tail_enable_s}
 C {lab_pin.sym} 400 2560 0 1 {name=l315 sig_type=std_logic lab=armedb}
-C {lab_pin.sym} 440 2590 0 0 {name=l316 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 440 2560 0 0 {name=l317 sig_type=std_logic lab=GND}
-T {NOR pull-down} 480 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2560 0 0 {name=Mh4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 2530 0 0 {name=l318 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} 440 2530 0 0 {name=l316 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 440 2560 0 0 {name=l317 sig_type=std_logic lab=VST}
+T {NOR3, on from the first turn-on to the tail's turn-off} 480 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2560 0 0 {name=Mh2 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2590 0 0 {name=l318 sig_type=std_logic lab=tail_enable}
 C {lab_pin.sym} 820 2560 0 1 {name=l319 sig_type=std_logic lab=tail_done}
-C {lab_pin.sym} 860 2590 0 0 {name=l320 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 860 2560 0 0 {name=l321 sig_type=std_logic lab=GND}
-T {NOR pull-down} 900 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2560 0 0 {name=Mh5 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2530 0 0 {name=l322 sig_type=std_logic lab=tail_drive}
-C {lab_pin.sym} 1240 2560 0 1 {name=l323 sig_type=std_logic lab=tail_enable}
-C {lab_pin.sym} 1280 2590 0 0 {name=l324 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1280 2560 0 0 {name=l325 sig_type=std_logic lab=GND}
-T {first of three inverters} 1320 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2560 0 0 {name=Mh6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 2590 0 0 {name=l326 sig_type=std_logic lab=tail_drive}
-C {lab_pin.sym} 1660 2560 0 1 {name=l327 sig_type=std_logic lab=tail_enable}
-C {lab_pin.sym} 1700 2530 0 0 {name=l328 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 1700 2560 0 0 {name=l329 sig_type=std_logic lab=VST}
-T {P twice N} 1740 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2720 0 0 {name=Mh7 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2690 0 0 {name=l330 sig_type=std_logic lab=tail_buffer}
-C {lab_pin.sym} -20 2720 0 1 {name=l331 sig_type=std_logic lab=tail_drive}
+C {lab_pin.sym} 860 2530 0 0 {name=l320 sig_type=std_logic lab=tail_enable_t}
+C {lab_pin.sym} 860 2560 0 0 {name=l321 sig_type=std_logic lab=VST}
+T {NOR3 pull-up} 900 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2560 0 0 {name=Mh2x w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2590 0 0 {name=l322 sig_type=std_logic lab=tail_enable_t}
+C {lab_pin.sym} 1240 2560 0 1 {name=l323 sig_type=std_logic lab=lx_low}
+C {lab_pin.sym} 1280 2530 0 0 {name=l324 sig_type=std_logic lab=tail_enable_s}
+C {lab_pin.sym} 1280 2560 0 0 {name=l325 sig_type=std_logic lab=VST}
+T {NOR3 pull-up} 1320 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2560 0 0 {name=Mh3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2530 0 0 {name=l326 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} 1660 2560 0 1 {name=l327 sig_type=std_logic lab=armedb}
+C {lab_pin.sym} 1700 2590 0 0 {name=l328 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1700 2560 0 0 {name=l329 sig_type=std_logic lab=GND}
+T {NOR3 pull-down} 1740 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2720 0 0 {name=Mh4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2690 0 0 {name=l330 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} -20 2720 0 1 {name=l331 sig_type=std_logic lab=tail_done}
 C {lab_pin.sym} 20 2750 0 0 {name=l332 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 2720 0 0 {name=l333 sig_type=std_logic lab=GND}
-T {taper of four} 60 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2720 0 0 {name=Mh8 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 2750 0 0 {name=l334 sig_type=std_logic lab=tail_buffer}
-C {lab_pin.sym} 400 2720 0 1 {name=l335 sig_type=std_logic lab=tail_drive}
-C {lab_pin.sym} 440 2690 0 0 {name=l336 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 440 2720 0 0 {name=l337 sig_type=std_logic lab=VST}
-T {P twice N} 480 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2720 0 0 {name=Mh9 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 2690 0 0 {name=l338 sig_type=std_logic lab=gtail}
-C {lab_pin.sym} 820 2720 0 1 {name=l339 sig_type=std_logic lab=tail_buffer}
+T {NOR3 pull-down} 60 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2720 0 0 {name=Mh4x w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2690 0 0 {name=l334 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} 400 2720 0 1 {name=l335 sig_type=std_logic lab=lx_low}
+C {lab_pin.sym} 440 2750 0 0 {name=l336 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 440 2720 0 0 {name=l337 sig_type=std_logic lab=GND}
+T {NOR3 pull-down} 480 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2720 0 0 {name=Mh5 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2690 0 0 {name=l338 sig_type=std_logic lab=tail_drive}
+C {lab_pin.sym} 820 2720 0 1 {name=l339 sig_type=std_logic lab=tail_enable}
 C {lab_pin.sym} 860 2750 0 0 {name=l340 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 2720 0 0 {name=l341 sig_type=std_logic lab=GND}
-T {1 ns edge into the 250u gate} 900 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2720 0 0 {name=Mh10 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2750 0 0 {name=l342 sig_type=std_logic lab=gtail}
-C {lab_pin.sym} 1240 2720 0 1 {name=l343 sig_type=std_logic lab=tail_buffer}
+T {first of three inverters} 900 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2720 0 0 {name=Mh6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2750 0 0 {name=l342 sig_type=std_logic lab=tail_drive}
+C {lab_pin.sym} 1240 2720 0 1 {name=l343 sig_type=std_logic lab=tail_enable}
 C {lab_pin.sym} 1280 2690 0 0 {name=l344 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1280 2720 0 0 {name=l345 sig_type=std_logic lab=VST}
-T {turn-off over a few ns, the current falls 0.03 mA a ns} 1320 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2720 0 0 {name=Cwlx C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680 2690 0 0 {name=l346 sig_type=std_logic lab=LX}
-C {lab_pin.sym} 1680 2750 0 0 {name=l347 sig_type=std_logic lab=GND}
-T {LX wiring} 1740 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2880 0 0 {name=Cwclr C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2850 0 0 {name=l348 sig_type=std_logic lab=CLR}
-C {lab_pin.sym} 0 2910 0 0 {name=l349 sig_type=std_logic lab=GND}
-T {CLR wiring} 60 2860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2880 0 0 {name=Cwvst C=100f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 420 2850 0 0 {name=l350 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 420 2910 0 0 {name=l351 sig_type=std_logic lab=GND}
-T {supply wiring} 480 2860 0 0 0.2 0.2 {}
+T {P twice N} 1320 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2720 0 0 {name=Mh7 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2690 0 0 {name=l346 sig_type=std_logic lab=tail_buffer}
+C {lab_pin.sym} 1660 2720 0 1 {name=l347 sig_type=std_logic lab=tail_drive}
+C {lab_pin.sym} 1700 2750 0 0 {name=l348 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1700 2720 0 0 {name=l349 sig_type=std_logic lab=GND}
+T {taper of four} 1740 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2880 0 0 {name=Mh8 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2910 0 0 {name=l350 sig_type=std_logic lab=tail_buffer}
+C {lab_pin.sym} -20 2880 0 1 {name=l351 sig_type=std_logic lab=tail_drive}
+C {lab_pin.sym} 20 2850 0 0 {name=l352 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 20 2880 0 0 {name=l353 sig_type=std_logic lab=VST}
+T {P twice N} 60 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2880 0 0 {name=Mh9 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2850 0 0 {name=l354 sig_type=std_logic lab=gtail}
+C {lab_pin.sym} 400 2880 0 1 {name=l355 sig_type=std_logic lab=tail_buffer}
+C {lab_pin.sym} 440 2910 0 0 {name=l356 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 440 2880 0 0 {name=l357 sig_type=std_logic lab=GND}
+T {1 ns turn-on edge into the 250u gate} 480 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2880 0 0 {name=Mh10 w=32u l=0.45u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2910 0 0 {name=l358 sig_type=std_logic lab=gtail}
+C {lab_pin.sym} 820 2880 0 1 {name=l359 sig_type=std_logic lab=tail_buffer}
+C {lab_pin.sym} 860 2850 0 0 {name=l360 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 860 2880 0 0 {name=l361 sig_type=std_logic lab=VST}
+T {fast turn-off, the last decision comes only 0.1 to 0.3 mA before the zero} 900 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 2880 0 0 {name=Cwlx C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260 2850 0 0 {name=l362 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 1260 2910 0 0 {name=l363 sig_type=std_logic lab=GND}
+T {LX wiring} 1320 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 2880 0 0 {name=Cwclr C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1680 2850 0 0 {name=l364 sig_type=std_logic lab=CLR}
+C {lab_pin.sym} 1680 2910 0 0 {name=l365 sig_type=std_logic lab=GND}
+T {CLR wiring} 1740 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3040 0 0 {name=Cwvst C=100f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3010 0 0 {name=l366 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 0 3070 0 0 {name=l367 sig_type=std_logic lab=GND}
+T {supply wiring} 60 3020 0 0 0.2 0.2 {}
