@@ -197,13 +197,13 @@ C {lab_pin.sym} 1700 830 0 0 {name=l114 sig_type=std_logic lab=ga_gate}
 C {lab_pin.sym} 1660 800 0 1 {name=l115 sig_type=std_logic lab=ga_stage3}
 C {lab_pin.sym} 1700 770 0 0 {name=l116 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1700 800 0 0 {name=l117 sig_type=std_logic lab=VST}
-T {about 5 ns into 4 pF, the clamp has no tighter edge to meet} 1740 780 0 0 0.2 0.2 {}
+T {a few ns into about 4 pF, the clamp needs no faster edge} 1740 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=MGAN4 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l118 sig_type=std_logic lab=ga_gate}
 C {lab_pin.sym} -20 960 0 1 {name=l119 sig_type=std_logic lab=ga_stage3}
 C {lab_pin.sym} 20 990 0 0 {name=l120 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 960 0 0 {name=l121 sig_type=std_logic lab=GND}
-T {about 5 ns into 4 pF} 60 940 0 0 0.2 0.2 {}
+T {a few ns into about 4 pF} 60 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 960 0 0 {name=MGA w=1700u l=0.45u ng=170 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 930 0 0 {name=l122 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 400 960 0 1 {name=l123 sig_type=std_logic lab=ga_gate}
@@ -251,13 +251,13 @@ C {lab_pin.sym} 1280 1150 0 0 {name=l150 sig_type=std_logic lab=gb_gate}
 C {lab_pin.sym} 1240 1120 0 1 {name=l151 sig_type=std_logic lab=gb_stage3}
 C {lab_pin.sym} 1280 1090 0 0 {name=l152 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1280 1120 0 0 {name=l153 sig_type=std_logic lab=VST}
-T {about 5 ns into 4 pF, the clamp has no tighter edge to meet} 1320 1100 0 0 0.2 0.2 {}
+T {a few ns into about 4 pF, the clamp needs no faster edge} 1320 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1120 0 0 {name=MGBN4 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1090 0 0 {name=l154 sig_type=std_logic lab=gb_gate}
 C {lab_pin.sym} 1660 1120 0 1 {name=l155 sig_type=std_logic lab=gb_stage3}
 C {lab_pin.sym} 1700 1150 0 0 {name=l156 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1700 1120 0 0 {name=l157 sig_type=std_logic lab=GND}
-T {about 5 ns into 4 pF} 1740 1100 0 0 0.2 0.2 {}
+T {a few ns into about 4 pF} 1740 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1280 0 0 {name=MGB w=1700u l=0.45u ng=170 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l158 sig_type=std_logic lab=PB}
 C {lab_pin.sym} -20 1280 0 1 {name=l159 sig_type=std_logic lab=gb_gate}
