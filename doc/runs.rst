@@ -45,6 +45,42 @@ reset on the low range and takes the leak from ATT's droop over 40 ms. The proje
 (71 pA at 10 Hz and 1.2 V). The run at fast gave 4.6 pA, with ATT 0.91 V above VMID, more than
 the 0.56 V of the worst case, because VMID sits at 0.90 V at fast rather than at VST/2.
 
+Solver tolerances of the whole-harvester decks (DR-23)
+------------------------------------------------------
+
+``make tolerance`` runs the transfer bench as signed off and again with reltol, abstol, vntol
+and chgtol ten times tighter (``make/tighten.py`` writes the tightened copy). The options are
+kept only while eff_pct and residual_pct move by less than 0.5 percentage points between the
+two. The pair below was made at tt and 0.7 V, for one amplitude of the make target, with
+``signoff sim make/long.toml transfer --corner tt --schematic --at amp=0.7 --at hi=1 --at vdd=3.0``
+and ``signoff sim make/tolerance.toml tight`` with the same parameters. Points are accepted
+time points from the source start on, over the two transfers of the run, and times are the
+wall time of one run on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - eff_pct
+     - residual_pct
+     - Points a transfer
+     - Run time
+   * - gear, maxord 2, reltol 1e-4, abstol 1e-14, chgtol 1e-16, vntol 1e-6, trtol 2
+     - 58.007
+     - 1.9631
+     - 7,126
+     - 4 min 34 s
+   * - the same with reltol 1e-5, abstol 1e-15, chgtol 1e-17, vntol 1e-7
+     - 58.072
+     - 1.9628
+     - 18,356
+     - 12 min 21 s
+
+Both runs are of the schematic with the tail segment's pull-up in odeph_diode at 8u, before it
+went back to 32u. The figures move by 0.07 and 0.0003 points, so the transfer deck keeps its
+options. Looser ones do not carry the deck through the start of the harvester (see the design-failure
+note "Whole-harvester transfer at about 7,400 time points").
+
 Not run yet
 -----------
 
