@@ -162,6 +162,10 @@ def quiescent_power(waves):
     stop = source_start(waves)
     if stop - QUIET < waves.time[0]:
         raise MeasureError(f"the source starts {stop * 1e3:.3f} ms into the run, before a {QUIET * 1e3:g} ms quiet window")
+    # An energize in the window would be added back to every half cycle as quiescent power.
+    inside = (waves.time >= stop - QUIET) & (waves.time <= stop)
+    if np.any(waves.zen[inside] > waves.storage_v[inside] / 2):
+        raise MeasureError(f"an energize falls inside the {QUIET * 1e3:g} ms quiet window before the source starts")
     return -integral(waves.time, waves.storage_v * waves.storage_i, stop - QUIET, stop) / QUIET
 
 

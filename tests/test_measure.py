@@ -129,6 +129,14 @@ def test_energize_before_the_source_is_counted_apart(tmp_path):
     assert result["eff_pct"] == pytest.approx(66.0, abs=0.05)
 
 
+def test_energize_in_the_quiet_window_fails(tmp_path):
+    table, _, _ = lc.run([lc.HalfCycle(0.3, 0.70, 0.03), lc.HalfCycle(0.3, 0.66, 0.03)])
+    table[(table[:, 0] >= 2.7e-3) & (table[:, 0] < 2.72e-3), 6] = 3.0
+    waves = measure.read(lc.write(tmp_path / "waves.txt", table))
+    with pytest.raises(MeasureError, match="quiet window"):
+        measure.transfer_figures(waves)
+
+
 def test_storage_sign_is_not_swapped(tmp_path):
     waves, _, _ = figures(tmp_path, [lc.HalfCycle(), lc.HalfCycle()], reverse=True)
     assert measure.transfer_figures(waves)["eff_pct"] < 0
