@@ -43,6 +43,14 @@ class MeasureError(Exception):
     """The waveforms can't give the figure; the bench must fail, not pass."""
 
 
+class PartialFigures(MeasureError):
+    """Some figures came out and the rest can't; the missing ones must fail their rows."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
 @dataclass
 class Waves:
     time: np.ndarray
@@ -260,17 +268,24 @@ def points_per_transfer(waves, count):
 
 def transfer_figures(waves):
     """Efficiency over whole half cycles, residual, and the fixed cost of a half cycle, worse polarity."""
-    quiescent = quiescent_power(waves)
-    found = transfers(waves, quiescent)
-    return {
+    found = transfers(waves)
+    figures = {
         "early_energizes": early_energizes(waves),
-        "eff_pct": 100 * worse(found, lambda t: t.efficiency, min),
         "residual_pct": 100 * worse(found, lambda t: t.residual, max),
-        "fixed_nj": 1e9 * worse(found, lambda t: delivered(waves, t.stop) - t.energy_j, max),
-        "quiescent_nw": 1e9 * quiescent,
         "n_transfers": len(found),
         "points_per_transfer": points_per_transfer(waves, len(found)),
     }
+
+    # Energies need the quiescent power; without it the residual still stands
+    try:
+        quiescent = quiescent_power(waves)
+    except MeasureError as error:
+        raise PartialFigures(f"eff_pct, fixed_nj and quiescent_nw not measured: {error}", figures) from None
+    found = transfers(waves, quiescent)
+    figures["eff_pct"] = 100 * worse(found, lambda t: t.efficiency, min)
+    figures["fixed_nj"] = 1e9 * worse(found, lambda t: delivered(waves, t.stop) - t.energy_j, max)
+    figures["quiescent_nw"] = 1e9 * quiescent
+    return figures
 
 
 def harvest_figures(waves, cycles=3):
@@ -386,6 +401,10 @@ def main(argv=None):
             waves = read(os.path.join(args.folder, WAVES))
             figures = {"harvest": harvest_figures, "transfer": transfer_figures, "startup": startup_figures,
                        "peak": peak_figures}[args.bench](waves)
+    except PartialFigures as error:
+        # Print what came out so that its rows are judged; the missing figures fail theirs.
+        figures = error.figures
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
     except MeasureError as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1

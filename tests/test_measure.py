@@ -133,8 +133,22 @@ def test_energize_in_the_quiet_window_fails(tmp_path):
     table, _, _ = lc.run([lc.HalfCycle(0.3, 0.70, 0.03), lc.HalfCycle(0.3, 0.66, 0.03)])
     table[(table[:, 0] >= 2.7e-3) & (table[:, 0] < 2.72e-3), 6] = 3.0
     waves = measure.read(lc.write(tmp_path / "waves.txt", table))
-    with pytest.raises(MeasureError, match="quiet window"):
+    with pytest.raises(measure.PartialFigures, match="quiet window") as caught:
         measure.transfer_figures(waves)
+    assert caught.value.figures["residual_pct"] == pytest.approx(3.0, abs=0.2)
+    assert "eff_pct" not in caught.value.figures
+
+
+def test_command_prints_the_residual_without_a_quiet_window(tmp_path, capsys):
+    table, _, _ = lc.run([lc.HalfCycle(0.3, 0.70, 0.03), lc.HalfCycle(0.3, 0.66, 0.06)])
+    table[(table[:, 0] >= 2.7e-3) & (table[:, 0] < 2.72e-3), 6] = 3.0
+    lc.write(tmp_path / "waves.txt", table)
+    assert measure.main(["transfer", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.strip().split("\n"))
+    assert float(printed["residual_pct"]) == pytest.approx(6.0, abs=0.2)
+    assert "eff_pct" not in printed
+    assert "eff_pct, fixed_nj and quiescent_nw not measured" in captured.err
 
 
 def test_storage_sign_is_not_swapped(tmp_path):
