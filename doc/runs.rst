@@ -53,9 +53,9 @@ and chgtol ten times tighter (``make/tighten.py`` writes the tightened copy). Th
 kept only while eff_pct and residual_pct move by less than 0.5 percentage points between the
 two. The pair below was made at tt and 0.7 V, for one amplitude of the make target, with
 ``signoff sim make/long.toml transfer --corner tt --schematic --at amp=0.7 --at hi=1 --at vdd=3.0``
-and ``signoff sim make/tolerance.toml tight`` with the same parameters. Points are accepted
-time points from the source start on, over the two transfers of the run, and times are the
-wall time of one run on one core.
+and ``signoff sim make/tolerance.toml tight`` with the same parameters, on the schematic.
+Points are accepted time points from the source start on, over the two transfers of the run
+(points_per_transfer). Times are wall times of one run with another run on the second core.
 
 .. list-table::
    :header-rows: 1
@@ -66,19 +66,19 @@ wall time of one run on one core.
      - Points a transfer
      - Run time
    * - gear, maxord 2, reltol 1e-4, abstol 1e-14, chgtol 1e-16, vntol 1e-6, trtol 2
-     - 58.007
+     - 57.977
      - 1.9631
-     - 7,126
-     - 4 min 34 s
+     - 7,123
+     - 6 min 11 s
    * - the same with reltol 1e-5, abstol 1e-15, chgtol 1e-17, vntol 1e-7
-     - 58.072
+     - 58.060
      - 1.9628
-     - 18,356
-     - 12 min 21 s
+     - 18,412
+     - 16 min 39 s
 
-Both runs are of the schematic with the tail segment's pull-up in odeph_diode at 8u, before it
-went back to 32u. The figures move by 0.07 and 0.0003 points, so the transfer deck keeps its
-options. Looser ones do not carry the deck through the start of the harvester (see the design-failure
+The figures move by 0.08 and 0.0003 points, so the transfer deck keeps its options. An earlier
+pair, with the tail segment's pull-up in odeph_diode at 8u, moved by 0.07 and 0.0003 points.
+Looser options do not carry the deck through the start of the harvester (see the design-failure
 note "Whole-harvester transfer at about 7,400 time points").
 
 Not run yet
