@@ -337,84 +337,132 @@ C {lab_pin.sym} 860 1570 0 0 {name=l208 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 860 1600 0 0 {name=l209 sig_type=std_logic lab=VST}
 T {I_REF limit, no crowbar} 900 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1600 0 0 {name=MBGAP3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1630 0 0 {name=l210 sig_type=std_logic lab=BGA}
+C {lab_pin.sym} 1280 1630 0 0 {name=l210 sig_type=std_logic lab=sensea_out}
 C {lab_pin.sym} 1240 1600 0 1 {name=l211 sig_type=std_logic lab=sensea_drain}
 C {lab_pin.sym} 1280 1570 0 0 {name=l212 sig_type=std_logic lab=sensea_up}
 C {lab_pin.sym} 1280 1600 0 0 {name=l213 sig_type=std_logic lab=VST}
 T {starved inverter} 1320 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1600 0 0 {name=MBGAN3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1570 0 0 {name=l214 sig_type=std_logic lab=BGA}
+C {lab_pin.sym} 1700 1570 0 0 {name=l214 sig_type=std_logic lab=sensea_out}
 C {lab_pin.sym} 1660 1600 0 1 {name=l215 sig_type=std_logic lab=sensea_drain}
 C {lab_pin.sym} 1700 1630 0 0 {name=l216 sig_type=std_logic lab=sensea_down}
 C {lab_pin.sym} 1700 1600 0 0 {name=l217 sig_type=std_logic lab=GND}
 T {starved inverter} 1740 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1760 0 0 {name=MBGAN2 w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 0 {name=l218 sig_type=std_logic lab=sensea_down}
-C {lab_pin.sym} -20 1760 0 1 {name=l219 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 1790 0 0 {name=l220 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 20 1760 0 0 {name=l221 sig_type=std_logic lab=GND}
-T {I_REF limit, no crowbar} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1760 0 0 {name=MBGBN1 w=1u l=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1730 0 0 {name=l222 sig_type=std_logic lab=senseb_drain}
-C {lab_pin.sym} 400 1760 0 1 {name=l223 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 440 1790 0 0 {name=l224 sig_type=std_logic lab=PB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MBGAP4 w=0.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l218 sig_type=std_logic lab=sensea_mid}
+C {lab_pin.sym} -20 1760 0 1 {name=l219 sig_type=std_logic lab=sensea_out}
+C {lab_pin.sym} 20 1730 0 0 {name=l220 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 20 1760 0 0 {name=l221 sig_type=std_logic lab=VST}
+T {long, limits the current while its input passes} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1760 0 0 {name=MBGAN4 w=0.5u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1730 0 0 {name=l222 sig_type=std_logic lab=sensea_mid}
+C {lab_pin.sym} 400 1760 0 1 {name=l223 sig_type=std_logic lab=sensea_out}
+C {lab_pin.sym} 440 1790 0 0 {name=l224 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 440 1760 0 0 {name=l225 sig_type=std_logic lab=GND}
-T {common gate at VBN, I_REF/8 at PB = 0} 480 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1760 0 0 {name=MBGBP1 w=1u l=36u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1790 0 0 {name=l226 sig_type=std_logic lab=senseb_drain}
-C {lab_pin.sym} 820 1760 0 1 {name=l227 sig_type=std_logic lab=VBP}
+T {long, limits the current while its input passes} 480 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1760 0 0 {name=MBGAP5 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1790 0 0 {name=l226 sig_type=std_logic lab=BGA}
+C {lab_pin.sym} 820 1760 0 1 {name=l227 sig_type=std_logic lab=sensea_mid}
 C {lab_pin.sym} 860 1730 0 0 {name=l228 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 860 1760 0 0 {name=l229 sig_type=std_logic lab=VST}
-T {load about I_REF/3.6, trips near -30 mV} 900 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1760 0 0 {name=MBGBP2 w=1u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1790 0 0 {name=l230 sig_type=std_logic lab=senseb_up}
-C {lab_pin.sym} 1240 1760 0 1 {name=l231 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1280 1730 0 0 {name=l232 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 1280 1760 0 0 {name=l233 sig_type=std_logic lab=VST}
-T {I_REF limit, no crowbar} 1320 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1760 0 0 {name=MBGBP3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1790 0 0 {name=l234 sig_type=std_logic lab=BGB}
-C {lab_pin.sym} 1660 1760 0 1 {name=l235 sig_type=std_logic lab=senseb_drain}
-C {lab_pin.sym} 1700 1730 0 0 {name=l236 sig_type=std_logic lab=senseb_up}
-C {lab_pin.sym} 1700 1760 0 0 {name=l237 sig_type=std_logic lab=VST}
-T {starved inverter} 1740 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=MBGBN3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1890 0 0 {name=l238 sig_type=std_logic lab=BGB}
-C {lab_pin.sym} -20 1920 0 1 {name=l239 sig_type=std_logic lab=senseb_drain}
-C {lab_pin.sym} 20 1950 0 0 {name=l240 sig_type=std_logic lab=senseb_down}
+T {output edge of well under a microsecond} 900 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1760 0 0 {name=MBGAN5 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1730 0 0 {name=l230 sig_type=std_logic lab=BGA}
+C {lab_pin.sym} 1240 1760 0 1 {name=l231 sig_type=std_logic lab=sensea_mid}
+C {lab_pin.sym} 1280 1790 0 0 {name=l232 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1280 1760 0 0 {name=l233 sig_type=std_logic lab=GND}
+T {output edge of well under a microsecond} 1320 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1760 0 0 {name=MBGAN2 w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1730 0 0 {name=l234 sig_type=std_logic lab=sensea_down}
+C {lab_pin.sym} 1660 1760 0 1 {name=l235 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1700 1790 0 0 {name=l236 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1700 1760 0 0 {name=l237 sig_type=std_logic lab=GND}
+T {I_REF limit, no crowbar} 1740 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=MBGBN1 w=1u l=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 0 {name=l238 sig_type=std_logic lab=senseb_drain}
+C {lab_pin.sym} -20 1920 0 1 {name=l239 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 20 1950 0 0 {name=l240 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 1920 0 0 {name=l241 sig_type=std_logic lab=GND}
-T {starved inverter} 60 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1920 0 0 {name=MBGBN2 w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1890 0 0 {name=l242 sig_type=std_logic lab=senseb_down}
-C {lab_pin.sym} 400 1920 0 1 {name=l243 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 440 1950 0 0 {name=l244 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 440 1920 0 0 {name=l245 sig_type=std_logic lab=GND}
-T {I_REF limit, no crowbar} 480 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1920 0 0 {name=CWPA C=100f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840 1890 0 0 {name=l246 sig_type=std_logic lab=PA}
-C {lab_pin.sym} 840 1950 0 0 {name=l247 sig_type=std_logic lab=GND}
-T {estimated wire load} 900 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1920 0 0 {name=CWPB C=100f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260 1890 0 0 {name=l248 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1260 1950 0 0 {name=l249 sig_type=std_logic lab=GND}
-T {estimated wire load} 1320 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1920 0 0 {name=CWLIN C=200f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680 1890 0 0 {name=l250 sig_type=std_logic lab=LIN}
-C {lab_pin.sym} 1680 1950 0 0 {name=l251 sig_type=std_logic lab=GND}
-T {estimated wire load} 1740 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=CWLX C=200f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2050 0 0 {name=l252 sig_type=std_logic lab=LX}
-C {lab_pin.sym} 0 2110 0 0 {name=l253 sig_type=std_logic lab=GND}
-T {estimated wire load} 60 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2080 0 0 {name=CWVST C=500f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 420 2050 0 0 {name=l254 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 420 2110 0 0 {name=l255 sig_type=std_logic lab=GND}
-T {estimated wire load} 480 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2080 0 0 {name=CWBGA C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840 2050 0 0 {name=l256 sig_type=std_logic lab=BGA}
-C {lab_pin.sym} 840 2110 0 0 {name=l257 sig_type=std_logic lab=GND}
-T {estimated wire load} 900 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2080 0 0 {name=CWBGB C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260 2050 0 0 {name=l258 sig_type=std_logic lab=BGB}
-C {lab_pin.sym} 1260 2110 0 0 {name=l259 sig_type=std_logic lab=GND}
-T {estimated wire load} 1320 2060 0 0 0.2 0.2 {}
+T {common gate at VBN, I_REF/8 at PB = 0} 60 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1920 0 0 {name=MBGBP1 w=1u l=36u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1950 0 0 {name=l242 sig_type=std_logic lab=senseb_drain}
+C {lab_pin.sym} 400 1920 0 1 {name=l243 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 440 1890 0 0 {name=l244 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 440 1920 0 0 {name=l245 sig_type=std_logic lab=VST}
+T {load about I_REF/3.6, trips near -30 mV} 480 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1920 0 0 {name=MBGBP2 w=1u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1950 0 0 {name=l246 sig_type=std_logic lab=senseb_up}
+C {lab_pin.sym} 820 1920 0 1 {name=l247 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 860 1890 0 0 {name=l248 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 860 1920 0 0 {name=l249 sig_type=std_logic lab=VST}
+T {I_REF limit, no crowbar} 900 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1920 0 0 {name=MBGBP3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1950 0 0 {name=l250 sig_type=std_logic lab=senseb_out}
+C {lab_pin.sym} 1240 1920 0 1 {name=l251 sig_type=std_logic lab=senseb_drain}
+C {lab_pin.sym} 1280 1890 0 0 {name=l252 sig_type=std_logic lab=senseb_up}
+C {lab_pin.sym} 1280 1920 0 0 {name=l253 sig_type=std_logic lab=VST}
+T {starved inverter} 1320 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1920 0 0 {name=MBGBN3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1890 0 0 {name=l254 sig_type=std_logic lab=senseb_out}
+C {lab_pin.sym} 1660 1920 0 1 {name=l255 sig_type=std_logic lab=senseb_drain}
+C {lab_pin.sym} 1700 1950 0 0 {name=l256 sig_type=std_logic lab=senseb_down}
+C {lab_pin.sym} 1700 1920 0 0 {name=l257 sig_type=std_logic lab=GND}
+T {starved inverter} 1740 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MBGBP4 w=0.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 0 {name=l258 sig_type=std_logic lab=senseb_mid}
+C {lab_pin.sym} -20 2080 0 1 {name=l259 sig_type=std_logic lab=senseb_out}
+C {lab_pin.sym} 20 2050 0 0 {name=l260 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 20 2080 0 0 {name=l261 sig_type=std_logic lab=VST}
+T {long, limits the current while its input passes} 60 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2080 0 0 {name=MBGBN4 w=0.5u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2050 0 0 {name=l262 sig_type=std_logic lab=senseb_mid}
+C {lab_pin.sym} 400 2080 0 1 {name=l263 sig_type=std_logic lab=senseb_out}
+C {lab_pin.sym} 440 2110 0 0 {name=l264 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 440 2080 0 0 {name=l265 sig_type=std_logic lab=GND}
+T {long, limits the current while its input passes} 480 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2080 0 0 {name=MBGBP5 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2110 0 0 {name=l266 sig_type=std_logic lab=BGB}
+C {lab_pin.sym} 820 2080 0 1 {name=l267 sig_type=std_logic lab=senseb_mid}
+C {lab_pin.sym} 860 2050 0 0 {name=l268 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 860 2080 0 0 {name=l269 sig_type=std_logic lab=VST}
+T {output edge of well under a microsecond} 900 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2080 0 0 {name=MBGBN5 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2050 0 0 {name=l270 sig_type=std_logic lab=BGB}
+C {lab_pin.sym} 1240 2080 0 1 {name=l271 sig_type=std_logic lab=senseb_mid}
+C {lab_pin.sym} 1280 2110 0 0 {name=l272 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1280 2080 0 0 {name=l273 sig_type=std_logic lab=GND}
+T {output edge of well under a microsecond} 1320 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2080 0 0 {name=MBGBN2 w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2050 0 0 {name=l274 sig_type=std_logic lab=senseb_down}
+C {lab_pin.sym} 1660 2080 0 1 {name=l275 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1700 2110 0 0 {name=l276 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1700 2080 0 0 {name=l277 sig_type=std_logic lab=GND}
+T {I_REF limit, no crowbar} 1740 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2240 0 0 {name=CWPA C=100f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 2210 0 0 {name=l278 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 0 2270 0 0 {name=l279 sig_type=std_logic lab=GND}
+T {estimated wire load} 60 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 2240 0 0 {name=CWPB C=100f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 420 2210 0 0 {name=l280 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 420 2270 0 0 {name=l281 sig_type=std_logic lab=GND}
+T {estimated wire load} 480 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 2240 0 0 {name=CWLIN C=200f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 840 2210 0 0 {name=l282 sig_type=std_logic lab=LIN}
+C {lab_pin.sym} 840 2270 0 0 {name=l283 sig_type=std_logic lab=GND}
+T {estimated wire load} 900 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 2240 0 0 {name=CWLX C=200f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260 2210 0 0 {name=l284 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 1260 2270 0 0 {name=l285 sig_type=std_logic lab=GND}
+T {estimated wire load} 1320 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 2240 0 0 {name=CWVST C=500f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1680 2210 0 0 {name=l286 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1680 2270 0 0 {name=l287 sig_type=std_logic lab=GND}
+T {estimated wire load} 1740 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=CWBGA C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l288 sig_type=std_logic lab=BGA}
+C {lab_pin.sym} 0 2430 0 0 {name=l289 sig_type=std_logic lab=GND}
+T {estimated wire load} 60 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 2400 0 0 {name=CWBGB C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l290 sig_type=std_logic lab=BGB}
+C {lab_pin.sym} 420 2430 0 0 {name=l291 sig_type=std_logic lab=GND}
+T {estimated wire load} 480 2380 0 0 0.2 0.2 {}
