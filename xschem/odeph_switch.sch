@@ -365,13 +365,13 @@ C {lab_pin.sym} 860 1790 0 0 {name=l226 sig_type=std_logic lab=BGA}
 C {lab_pin.sym} 820 1760 0 1 {name=l227 sig_type=std_logic lab=sensea_mid}
 C {lab_pin.sym} 860 1730 0 0 {name=l228 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 860 1760 0 0 {name=l229 sig_type=std_logic lab=VST}
-T {output edge of well under a microsecond} 900 1740 0 0 0.2 0.2 {}
+T {sharp edge into the sequencer's inputs} 900 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1760 0 0 {name=MBGAN5 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1730 0 0 {name=l230 sig_type=std_logic lab=BGA}
 C {lab_pin.sym} 1240 1760 0 1 {name=l231 sig_type=std_logic lab=sensea_mid}
 C {lab_pin.sym} 1280 1790 0 0 {name=l232 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 1760 0 0 {name=l233 sig_type=std_logic lab=GND}
-T {output edge of well under a microsecond} 1320 1740 0 0 0.2 0.2 {}
+T {sharp edge into the sequencer's inputs} 1320 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1760 0 0 {name=MBGAN2 w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1730 0 0 {name=l234 sig_type=std_logic lab=sensea_down}
 C {lab_pin.sym} 1660 1760 0 1 {name=l235 sig_type=std_logic lab=VBN}
@@ -425,13 +425,13 @@ C {lab_pin.sym} 860 2110 0 0 {name=l266 sig_type=std_logic lab=BGB}
 C {lab_pin.sym} 820 2080 0 1 {name=l267 sig_type=std_logic lab=senseb_mid}
 C {lab_pin.sym} 860 2050 0 0 {name=l268 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 860 2080 0 0 {name=l269 sig_type=std_logic lab=VST}
-T {output edge of well under a microsecond} 900 2060 0 0 0.2 0.2 {}
+T {sharp edge into the sequencer's inputs} 900 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2080 0 0 {name=MBGBN5 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2050 0 0 {name=l270 sig_type=std_logic lab=BGB}
 C {lab_pin.sym} 1240 2080 0 1 {name=l271 sig_type=std_logic lab=senseb_mid}
 C {lab_pin.sym} 1280 2110 0 0 {name=l272 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 2080 0 0 {name=l273 sig_type=std_logic lab=GND}
-T {output edge of well under a microsecond} 1320 2060 0 0 0.2 0.2 {}
+T {sharp edge into the sequencer's inputs} 1320 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2080 0 0 {name=MBGBN2 w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 2050 0 0 {name=l274 sig_type=std_logic lab=senseb_down}
 C {lab_pin.sym} 1660 2080 0 1 {name=l275 sig_type=std_logic lab=VBN}
