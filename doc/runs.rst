@@ -56,6 +56,7 @@ two. The pair below was made at tt and 0.7 V, for one amplitude of the make targ
 and ``signoff sim make/tolerance.toml tight`` with the same parameters, on the schematic.
 Points are accepted time points from the source start on, over the two transfers of the run
 (points_per_transfer). Times are wall times of one run with another run on the second core.
+Both runs predate the buffered outputs of the below-ground senses.
 
 .. list-table::
    :header-rows: 1

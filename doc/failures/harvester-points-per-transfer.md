@@ -6,4 +6,4 @@ The edges themselves turned out to matter little. With GA, GB and SN driven 4 to
 
 Looser options do not carry the whole harvester through its start. At tt the transfer bench stops with "timestep too small" at 34 us with reltol 5e-4, at 1.07 ms (the POR release) with reltol 1e-3 or with the default chgtol, and at 1.69 ms with reltol 3e-4 and chgtol 1e-15. reltol 3e-4 with the other options kept runs at tt in 5,322 points a transfer (eff_pct 57.90 against 57.99 at 1e-4) and at ss, but stops at 8.16 ms at ff, so the deck keeps reltol 1e-4.
 
-We kept the changes that cost no function. The diode's comparator is held after the tail's turn-off (see the note on the diode comparator after the tail turns off), GA and GB close in a few nanoseconds, SN closes over a few nanoseconds, and the main segment turns off over a few nanoseconds while the tail takes the current. The same run then gives 7,123 points a transfer, eff_pct 57.98 and residual_pct 1.96, in about 4.6 minutes on a core of its own. That is only 4 % fewer points. Halving the SA and SB pull-ups was tried and dropped, because it doubled the time that LIN spends under -50 mV at the handover (0.79 to 1.43 ns at tt) for no fewer points.
+We kept the changes that cost no function. The diode's comparator is held after the tail's turn-off (see the note on the diode comparator after the tail turns off), GA and GB close in a few nanoseconds, SN closes over a few nanoseconds, and the main segment turns off over a few nanoseconds while the tail takes the current. The same run then gives 7,123 points a transfer, eff_pct 57.98 and residual_pct 1.96, in about 4.6 minutes on a core of its own. That is only 4 % fewer points. With the below-ground senses' outputs buffered as well (see the note on efficiency at ff lost to a slow phase swap), the same run gives 7,230 points a transfer, eff_pct 78.13 and residual_pct 1.96. Halving the SA and SB pull-ups was tried and dropped, because it doubled the time that LIN spends under -50 mV at the handover (0.79 to 1.43 ns at tt) for no fewer points.
