@@ -103,6 +103,43 @@ power-on reset at any of them, and ``delay`` gave 87.6 to 88.5 deg of phase marg
 ``peakdet`` at 0.35 V over 10 mismatch samples, run before the hysteresis sink was doubled to
 I_REF/4, armed in every sample and closed at 96.4 % or more of the true peak.
 
+Solver tolerances of the whole-harvester decks (DR-23)
+------------------------------------------------------
+
+``make tolerance`` runs the transfer bench as signed off and again with reltol, abstol, vntol
+and chgtol ten times tighter (``make/tighten.py`` writes the tightened copy). The options are
+kept only while eff_pct and residual_pct move by less than 0.5 percentage points between the
+two. The pair below was made at tt and 0.7 V, for one amplitude of the make target, with
+``signoff sim make/long.toml transfer --corner tt --schematic --at amp=0.7 --at hi=1 --at vdd=3.0``
+and ``signoff sim make/tolerance.toml tight`` with the same parameters, on the schematic.
+Points are accepted time points from the source start on, over the two transfers of the run
+(points_per_transfer). Times are wall times of one run with another run on the second core.
+Both runs predate the buffered outputs of the below-ground senses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - eff_pct
+     - residual_pct
+     - Points a transfer
+     - Run time
+   * - gear, maxord 2, reltol 1e-4, abstol 1e-14, chgtol 1e-16, vntol 1e-6, trtol 2
+     - 57.977
+     - 1.9631
+     - 7,123
+     - 6 min 11 s
+   * - the same with reltol 1e-5, abstol 1e-15, chgtol 1e-17, vntol 1e-7
+     - 58.060
+     - 1.9628
+     - 18,412
+     - 16 min 39 s
+
+The figures move by 0.08 and 0.0003 points, so the transfer deck keeps its options. An earlier
+pair, with the tail segment's pull-up in odeph_diode at 8u, moved by 0.07 and 0.0003 points.
+Looser options do not carry the deck through the start of the harvester (see the design-failure
+note "Whole-harvester transfer at about 7,400 time points").
+
 Not run yet
 -----------
 
