@@ -8,7 +8,10 @@
 .param ipk={amp*twopi*freq*cpz/(1 + cos(lag))}
 .param tpeak={settle + (twopi/2 - lag)/(twopi*freq)}
 .param tstop={tpeak + 0.15/freq}
-.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14
+* trtol=1 tightens the step control. With the default, the step grows to a few microseconds
+* while the reference's release node or PK crawls towards its snap, the first Newton iterate of
+* the step that crosses the snap returns NaN, and no shorter step recovers.
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=1
 
 * Closure is set by the reference, the peak detector, the sequencer and SA's driver. The
 * energy path is left out: with ZC held low by the current-peak detector's parked output, the
