@@ -9,8 +9,8 @@
 .param tpeak={settle + (twopi/2 - lag)/(twopi*freq)}
 .param tstop={tpeak + 0.15/freq}
 * trtol=1 tightens the step control. With the default, the step grows to a few microseconds
-* while the reference's release node or PK crawls towards its snap, the first Newton iterate of
-* the step that crosses the snap returns NaN, and no shorter step recovers.
+* while the reference's release node or PK crawls towards its snap, and the step that crosses
+* the snap ends in NaN on every node, from which no shorter step recovers.
 .options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=1
 
 * Closure is set by the reference, the peak detector, the sequencer and SA's driver. The
@@ -39,7 +39,9 @@ Vsrc pz pa 0
 Vst vst 0 pwl(0 0 0.5u {vdd})
 
 .save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(xdut.pk) v(xdut.vd) v(xdut.xpeak.att) v(pset)
-.tran {1m/freq} {tstop} uic
+* The maximum step is 10 us on both ranges. On the low range the default (the 100 us print
+* step) let the step grow while odeph_peak's first output stage crawls towards the decision.
+.tran {1m/freq} {tstop} 0 10u uic
 
 * settling time as a node, for the measure in the control block
 vset pset 0 {settle}
