@@ -39,7 +39,7 @@ their reasons.
 | --- | --- | --- | --- | --- |
 | function_typ | at least 3 correct transfers of each polarity in three cycles, 0.7 V, tt | 3 | `signoff run`, harvest | met |
 | function | the same at every corner | 3 at tt and ss; ff stops with "timestep too small" at 9.3 ms | `signoff run`, harvest | pending (ff) |
-| eff | at least 50 % at 0.7 V, 3.0 V | 81.5 % (81.7 % at ss, 79.6 % at ff) | `signoff sim transfer --corner tt` (and ss, ff) | pending (capped in CI) |
+| eff | at least 50 % at 0.7 V, 3.0 V | 74.4 % | `signoff sim transfer --corner tt` | pending (capped in CI) |
 | pnet | at least 150 nW at 0.7 V, 3.0 V | 538 nW (496 nW at ss) | `signoff run`, harvest | pending (ff) |
 | iq | at most 30 nA, tt | 14.6 nA high range, 13.5 nA low range | `signoff sim quiescent --corner tt --at hi=1,0` | met |
 | capture | at least 90 %, 0.35 V, ss, 30 samples | 97.8 % at tt, high range, nominal; not judged at ss in CI; odeph_peak alone 95.3 % (high) and 96.4 % (low), worst of 30 samples at ss | `signoff sim peak --corner tt`; `signoff sim peakdet --corner ss --samples 30 --at amp=0.35 --at hi=1,0` | pending |
@@ -50,7 +50,7 @@ their reasons.
 | delay_stability | at least 60 deg, both ranges | 88.0 deg (high), 88.2 deg (low); 87.6 deg worst at ff | `signoff sim delay` at tt, ss and ff | met |
 | model_agreement | at most 5 pp | the model is not built yet | | pending |
 | pnet_035 (stretch) | at least 0 nW at 0.35 V, model | the model is not built yet | | stretch |
-| eff_stretch (stretch) | at least 60 % at tt | 81.5 % | `signoff sim transfer --corner tt` | stretch |
+| eff_stretch (stretch) | at least 60 % at tt | 74.4 % | `signoff sim transfer --corner tt` | stretch |
 | reverse_mismatch (own) | at most 2 %, 0.35 V, ss and ff, 10 samples | worst 1.16 % (ss) and 1.60 % (ff) | `signoff run`, diode | met |
 | phase_toggle (own) | exactly 3 phase changes in the sequencer's own bench, tt | 3 | `signoff sim sequence --corner tt` | met |
 | att_leak (own) | at most 7 pA, ff, low range | 0.99 pA at ff | `signoff sim attleak --corner ff --at amp=1.2 --at hi=0` | met |
@@ -64,7 +64,7 @@ their reasons.
 | hysteresis_spread (own) | sigma over mean at most 0.25, 20 samples | 0.102 at tt; 0.106 worst at ff | `signoff sim hyst --samples 20` at tt, ss and ff | met |
 
 The whole-harvester decks need ngspice's `trtol=2` to pass the slow edges of PK, which makes
-a 14.5 ms transfer run take 4 to 5 minutes on one core. The sign-off configuration therefore caps the
+a 14.5 ms transfer run take about 11 minutes. The sign-off configuration therefore caps the
 transfer, peak and startup benches at a few minutes so that CI stays near an hour, and those
 rows stand in `signoff/pending` with the figures of their recorded runs.
 
