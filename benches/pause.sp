@@ -5,7 +5,7 @@
 .param tpause={settle + 1.5/freq}
 .param trestart={tpause + 20m}
 .param tstop={trestart + 1.15/freq}
-.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2 klu
 .include spice/odeph.spice
 .include benches/parts.spice
 Vrange rangesel 0 {hi}
