@@ -14,7 +14,7 @@ Vrange rangesel 0 {hi}
 * were, then the source resumes with the sign of resume.
 Cpz pa pb {cpz}
 Bpz pb pz i=ipk*sin(twopi*freq*(time - settle))*(u(time - settle) - u(time - tpause))
-+ + resume*ipk*sin(twopi*freq*(time - trestart))*u(time - trestart)
++ + {resume}*ipk*sin(twopi*freq*(time - trestart))*u(time - trestart)
 Vsrc pz pa 0
 
 * storage
