@@ -1,6 +1,8 @@
 * ODEPH transfer: whole harvester, one half cycle of each polarity
 .param vdd=3.0 amp=0.7 hi=1
-.param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=3m
+* 5 ms of rest, so that the quiescent taken just before the source starts comes after the
+* peak detector's hold at slow, which ends near 2.8 ms
+.param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=5m
 .param ipk={amp*twopi*freq*cpz/2}
 .param tstop={settle + 1.15/freq}
 .options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2 klu
