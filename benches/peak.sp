@@ -39,9 +39,7 @@ Vsrc pz pa 0
 Vst vst 0 pwl(0 0 0.5u {vdd})
 
 .save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(xdut.pk) v(xdut.vd) v(xdut.xpeak.att) v(pset)
-* The maximum step is 10 us on both ranges. On the low range the default (the 100 us print
-* step) let the step grow while odeph_peak's first output stage crawls towards the decision.
-.tran {1m/freq} {tstop} 0 10u uic
+.tran {1m/freq} {tstop} uic
 
 * settling time as a node, for the measure in the control block
 vset pset 0 {settle}

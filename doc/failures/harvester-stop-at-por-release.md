@@ -4,4 +4,4 @@ With ngspice's default tolerances plus method=gear and gmin=1e-15, the powerup b
 
 With that fix and the sequencer held in reset by every latch, the capture bench (`signoff sim make/long.toml peak --corner ss --schematic --samples 5 --at amp=0.35 --at hi=1`, the deck's own tolerances) still stops in every sample. Three samples stop at 1.16, 1.42 and 1.61 ms, while N1 of odeph_ref falls towards the release over some 30 us with time steps of 2 to 10 us, and two stop at 58 us, where X of the start-up leg snaps. With odeph_ref alone the refstart bench runs through at tt, ss and ff. In scratch copies, removing the Schmitt trigger's feedback pair, removing the DL latch, or taking the current limit off K each let one or two of the five samples through and stopped the others at the release or at the kick, and a 1 us maximum step did not help, so the release is still open in odeph_ref.
 
-Later runs showed that the capture bench's stops end in NaN on every node, at the release and at the other slow snaps, and that a tighter step control (trtol=1) lets the ss mismatch samples through (see "Capture bench stopped in NaN where a slow node snaps").
+Later runs showed that the capture bench's stop at the release ends in NaN on every node, as does its low-range stop at the peak decision, and that a tighter step control (trtol=1) lets every ss mismatch sample of the high range through (see "Capture bench stopped in NaN where a slow node snaps").
