@@ -23,4 +23,6 @@ We tried the following on copies of the same deck. Each line gives the samples i
 
 No circuit change held across samples, because each one only moved the stop to another slow snap (the release, X or PK's fall). A shorter step across the snap avoids it, so the capture bench now sets trtol=1, which only tightens the step control, as the hysteresis bench already does. The bench then runs through at ss on all 10 samples of the high range with capture from 95.7 to 98.5 % (`signoff sim make/long.toml peak --corner ss --schematic --samples 10 --at amp=0.35 --at hi=1 -j 2`, schematic, about 7,300 points a run). The device that first returns NaN is not identified.
 
-On the low range the same deck let 7 of 10 samples through (`signoff sim make/long.toml peak --corner ss --schematic --samples 10 --at amp=0.35 --at hi=0 -j 2`, schematic). Samples 3, 8 and 10 stopped at 46.3 to 48.9 ms, after the true peak at 43.3 ms and before PK fell. In sample 3 the comparator output Z of odeph_peak drifted from 2.00 to 1.88 V over 6 ms, and its first output stage N1 rose from 1 mV to 0.28 V, with steps up to the 100 us print step, which is the default maximum step on that range. A 10 us maximum step let those three through but stopped samples 2, 5, 6 and 7 in the same window (46.8 to 48.3 ms, ZEN not yet risen), so 6 of 10 passed and the deck keeps the default. The low-range decision of odeph_peak, where N1 crawls at nanoamps for milliseconds, is still open.
+On the low range the same deck let 7 of 10 samples through, with capture from 97.3 to 98.6 % (`signoff sim make/long.toml peak --corner ss --schematic --samples 10 --at amp=0.35 --at hi=0 -j 2`, schematic, figures from the bench's post script on the seven runs). Samples 3, 8 and 10 stopped at 46.3 to 48.9 ms, after the true peak at 43.3 ms and before PK fell. In sample 3 the comparator output Z of odeph_peak drifted from 2.00 to 1.88 V over 6 ms, and its first output stage N1 rose from 1 mV to 0.28 V, in steps of 100 us, the print step, which is the default maximum step on that range. A 10 us maximum step let those three through but stopped samples 2, 5, 6 and 7 in the same window (46.8 to 48.3 ms, ZEN not yet risen), so 6 of 10 passed and the deck keeps the default. With trtol=0.5, copies of samples 3 and 8 ran through and sample 10 stopped at 46.3 ms. The low-range decision of odeph_peak, where N1 crawls at nanoamps for milliseconds, is still open.
+
+At tt and ff without mismatch the deck runs through on both ranges, with capture of 98.9 % (high range) and 99.4 % (low range) at tt and 99.9 % and 99.8 % at ff (`signoff sim make/long.toml peak --corner tt --schematic --samples 0 --at amp=0.35 --at hi=1,0 -j 2`, and the same at ff, schematic).
