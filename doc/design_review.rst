@@ -141,8 +141,10 @@ is recorded rather than held by a row is a make target, and its last result is i
        collapsed on the same edge.
      - PK edges of at most 5 pJ, armed current at most 5 nA over idle, and PK through the
        sequencer's threshold region in at most 50 ns.
-     - ``pk_edge_energy``, ``pk_armed`` and ``pk_edge_time`` rows (``pkedge`` bench, tt, ss
-       and ff)
+     - ``pk_edge_energy_rise``, ``pk_edge_energy_fall``, ``pk_armed_current``,
+       ``pk_rise_time`` and ``pk_fall_time`` rows (``pkedge`` bench, tt, ss and ff, both
+       ranges); ``pk_rest`` row (``pkrest`` bench) for PK at rest after the power-on reset,
+       with the planted fault ``peak_hold_unused``
    * - DR-17
      - high
      - eff took storage energy from 0.5 us before ZEN to 10 us after it, so DR-16's costs
@@ -163,14 +165,16 @@ is recorded rather than held by a row is a make target, and its last result is i
      - MC2X moved both comparator trips by 4.7 mV at 70 C, so a 3 sigma sample never armed at
        fast and 0.35 V, where ATT - V_D peaks near 10.6 mV.
      - The trim acts on the falling side only, and arming is checked under mismatch at fast.
-     - ``arming_fast`` row (ff, 0.35 V, 10 samples)
+     - ``arming_mismatch`` row (``peakdet`` bench, ff, 0.35 V, 10 samples, both ranges)
    * - DR-20
      - medium
      - The latch's loop gain of 1.03 fell below 1 in about one sample in five, leaving no
        hysteresis.
      - Loop gain above 1 at 4 sigma, and the comparator's input noise at the arming point
        set against the hysteresis.
-     - ``hyst_loop_gain`` row (under mismatch); ``noise`` bench (estimate from ``.noise``)
+     - ``hysteresis_mismatch`` and ``hysteresis_spread`` rows (``hyst`` bench, ff, 20
+       samples; tt and ss recorded in ``doc/runs.rst``); ``noise`` bench (estimate from
+       ``.noise``, in ``doc/runs.rst``)
    * - DR-21
      - medium
      - The output PMOS turned off at 4.0 to 4.4 mA of a 4.9 mA peak at fast, and at about
@@ -197,12 +201,14 @@ is recorded rather than held by a row is a make target, and its last result is i
      - Clean edges first, a leaner sequencer, solver tolerances from a recorded tightening
        run, and benches that hold only the blocks that set their figure (the capture
        bench holds the reference, the peak detector and the path to SA's gate).
-     - ``make tolerance`` (recorded in ``doc/runs.rst``); every whole-harvester row runs in
-       CI with no cap below its need
+     - ``make tolerance`` (recorded in ``doc/runs.rst``). The whole-harvester rows run in CI
+       with no cap below their need. The capture row's 60 runs do not fit CI's time beside
+       them, so ``make mc`` runs them and the row stands in ``signoff/pending``
    * - DR-24
      - low
      - The follower's loop-gain bench needed nodesets fitted to tt and ss, and had no
        operating point at ss.
      - The bench reaches its operating point at every corner without fitted nodesets.
-     - ``delay_stability`` row (``delay`` bench, every corner, both ranges) and
-       odeph_peak's own configuration (``delay_block`` bench)
+     - ``delay_stability`` row (``delay`` bench, every corner, both ranges, Newton with a
+       10 fS shunt on every node) and odeph_peak's own configuration (``delay_block``
+       bench)
