@@ -76,15 +76,16 @@ is recorded rather than held by a row is a make target, and its last result is i
        LIN rang to several volts and then below ground.
      - The input switch that conducted stays closed onto its grounded terminal until the
        next energize.
-     - ``make noderange`` (recorded run, not made yet, listed in ``signoff/pending``)
+     - ``make noderange`` (recorded in ``doc/runs.rst``; LX's overshoot after the tail's
+       turn-off is longer than a few nanoseconds and stands in ``signoff/pending``)
    * - DR-9
      - medium
      - With the wrong phase after POR, a pause or a missed peak, the released terminal sat
        on the clamp's junction below ground for up to half a cycle.
      - A nanoamp below-ground sense on each terminal closes its clamp and swaps the phase
        without a transfer. Energize aborts when ZC has not risen by the end of blanking.
-     - ``startup`` row, ``make pause`` (recorded run, not made yet, listed in
-       ``signoff/pending``), ``sequence`` bench
+     - ``startup`` row, ``make pause`` (both resume polarities, recorded in
+       ``doc/runs.rst``), ``sequence`` bench
    * - DR-10
      - low
      - An RC energize timeout fell to 0.61 times its value at fast and raced the ZCD.
@@ -119,9 +120,9 @@ is recorded rather than held by a row is a make target, and its last result is i
        the peak. No row runs the low range above 0.35 V or hot.
      - The pseudo-resistor leak at 0.56 V and 70 C must stay under 7 pA, a tenth of ATT's
        slowest charging current.
-     - ``att_leak`` row of the project's configuration (``attleak`` bench at fast, 4.6 pA,
-       see ``doc/runs.rst``). The recorded low-range harvest run at 1.2 V, fast, 70 C with
-       capture of both polarities is not made yet and stands in ``signoff/pending``.
+     - ``att_leak`` row of the project's configuration (``attleak`` bench at fast, 0.99 pA,
+       see ``doc/runs.rst``). ``make lowrange`` (harvest at 1.2 V, fast, 70 C, low range)
+       stopped before its first transfer and stands in ``signoff/pending``.
    * - DR-15
      - medium
      - A peak bench that starts from zero at a source zero crossing reads high. In

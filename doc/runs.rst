@@ -140,10 +140,165 @@ pair, with the tail segment's pull-up in odeph_diode at 8u, moved by 0.07 and 0.
 Looser options do not carry the deck through the start of the harvester (see the design-failure
 note "Whole-harvester transfer at about 7,400 time points").
 
-Not run yet
------------
+Three attempts to make the whole-harvester rows affordable in CI are recorded in the
+design-failure notes, each on the transfer bench at tt and 0.7 V (schematic):
 
-The node-range run (``make noderange``, DR-8), the pause-and-resume run (``make pause``, DR-9)
-and the low-range harvest at 1.2 V, fast and 70 C (DR-14) need the whole-harvester transient,
-which stops at the first peak detection (see ``doc/failures/harvester-timestep-at-peak.md``).
-They stand in ``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Edges of GA, GB and SN four to eight times slower, diode comparator held after the tail
+     - 7,401 to 7,123 points a transfer, 4 % fewer
+   * - Looser options for the whole run (reltol 3e-4 to 1e-3, chgtol 1e-15 to 1e-14)
+     - stops between 34 us and 1.69 ms at tt; reltol 3e-4 alone runs at tt and ss in 5,322
+       points a transfer but stops at 8.16 ms at ff
+   * - The deck's options to 2.9 ms, then reltol 1e-3 (or 3e-4) with chgtol 1e-14 (1e-15)
+     - stops at 3.50 to 3.72 ms at tt, ss and ff, in the first half cycle's phase swap
+   * - KLU in place of Sparse
+     - the same figures (eff_pct 82.186) in 255 s instead of 289 s, kept
+
+A transfer therefore still takes about 6,800 time points, a transfer run about 4.5
+CPU-minutes and a three-cycle harvest about 11, and CI's sign-off comes to more than its
+budget of 150 CPU-minutes. This stands in ``signoff/pending``.
+
+The pair was made again at 0.35 V on the present cells with ``make tolerance CORNER=tt``
+(transfer bench with 3 ms of rest before the source, as it was then). The signed-off options
+gave eff_pct 66.872 and residual_pct 2.1670 in 6,737 points a transfer, and the tightened
+ones 66.864 and 2.1669 in 17,346, so the figures move by 0.008 and 0.0001 points. The 0.7 V
+half of that run was not finished when this was written; the 0.7 V pair above is the one
+that stands.
+
+Node range (DR-8, DR-22)
+------------------------
+
+``make noderange CORNER=tt AMP=1.2`` runs the transfer bench's source at 1.2 V, the largest
+swing, and prints the extremes of PA, PB, LIN and LX from the source start, with the longest
+time that any of them spends below -50 mV or above VST + 0.3 V (``out_ns``). The run at tt and
+3.0 V gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Lowest (mV)
+     - Highest over VST (mV)
+   * - PA
+     - -16.5
+     - -1800
+   * - PB
+     - -16.7
+     - -1819
+   * - LIN
+     - -65.7
+     - -1815
+   * - LX
+     - -0.4
+     - 868
+
+No pad goes below -17 mV. LIN dips to -66 mV at the handover from SB to SA for under 1.5 ns
+(``lin_handover`` row), and LX rides the output PMOS's body diode after the tail's turn-off,
+so the longest excursion is 7.8 ns. That is more than the few nanoseconds allowed, and longer
+at fast (about 14 ns in the diode bench at 0.35 V, 20 to 26 ns at fast and 2.5 V), so the
+node range stands in ``signoff/pending``.
+
+Pause and resume (DR-9)
+-----------------------
+
+``make pause CORNER=tt AMP=0.7`` stops the vibration for 20 ms at a current zero after one and
+a half cycles and resumes it with either sign. With the same sign (``resume=1``) the first
+transfer after the restart came 5.35 ms later, the lowest pad was PB at -34.6 mV and the
+lowest node LIN at -65.8 mV, and the longest excursion was 7.8 ns, the same LX overshoot as
+in the node-range run. With the opposite sign (``resume=-1``) the first transfer also
+came 5.35 ms after the restart, at the first peak of the new polarity, and no pad went below
+-9.7 mV. In both runs the harvester went on transferring without a pad below -50 mV.
+
+Range change during a vibration (DR-22)
+---------------------------------------
+
+``make rangechange CORNER=tt AMP=0.7`` switches RANGE from high to low in the middle of the
+second half cycle and back 15 ms later. The run at tt made three transfers and then stopped
+with "timestep too small" at 23.9 ms, 7.9 ms after RANGE went low, in the output PMOS's
+substrate pnp. Up to the stop no pad went below -10 mV, LIN reached -66 mV at its handovers
+and LX 824 mV over VST. This is the first recorded attempt, and the row stands in
+``signoff/pending``.
+
+Low range at 1.2 V, fast and hot (DR-14)
+----------------------------------------
+
+``make lowrange`` runs the harvest bench at ff (3.3 V, 70 C) on the low range at 1.2 V. It
+stopped with "timestep too small" at 7.52 ms, node lin, 4.5 ms after the 10 Hz source
+started and before the first transfer, with PA at 24 mV and a steady 51 nA from the storage
+(see ``doc/failures/harvester-lowrange-stop-ff.md``). Capture of both polarities there is not
+shown yet, and the run stands in ``signoff/pending``.
+
+Capture under mismatch (make mc)
+--------------------------------
+
+The capture row needs 30 samples on each range at ss and 0.35 V, which CI cannot afford
+beside the other whole-harvester rows. ``make mc AMP=0.35 RANGE=hi`` ran all 30 samples
+through, with closure at 95.35 to 98.63 % of the true peak and ATT - VD at PK's fall between
+-2.9 and 1.4 mV (2,853 CPU-seconds). On the low range, ``signoff sim make/long.toml peak
+--corner ss --schematic --samples 10 --at amp=0.35 --at hi=0`` ran 7 of 10 samples through,
+at 97.29 to 98.63 %, and three stopped between the peak and PK's fall (see
+``doc/failures/capture-bench-nan-at-snap.md``). Nominal runs give 98.94 % (high) and 99.38 %
+(low) at tt and 99.94 % and 99.83 % at ff.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block (refstart, delay, peakdet, diode,
+energize and sequence) once at ss (0 C, 2.5 V), at ff_low (ff, 70 C, 2.5 V), and with the
+passives against the transistors: ff_wcs (ff, 3.3 V, 70 C, worst-case passives) and ss_bcs
+(ss, 2.5 V, 0 C, best-case passives). Every row that these benches hold was judged at each
+crossing, mismatch rows with their samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss
+     - ff_low
+     - ff_wcs
+     - ss_bcs
+   * - refstart (POR release, ms)
+     - 1.25
+     - 0.14
+     - 0.84
+     - 0.57
+   * - delay (phase margin, deg, least of both ranges)
+     - 88.3
+     - 87.6
+     - 88.2
+     - 87.8
+   * - peakdet (capture, least of 20 samples, %)
+     - 95.8
+     - 98.5
+     - 97.6
+     - 98.2
+   * - diode (reverse_mismatch, worst of 10, %)
+     - 0.55
+     - 0.45
+     - 166.6, 3 samples out
+     - 0.51
+   * - diode (turn-off current, mA)
+     - 0.10 to 0.20
+     - 0.57 to 0.74
+     - no turn-off in 3 samples
+     - 0.58 to 0.71
+   * - energize (break, handover, SN off, gate energy)
+     - 2.90 ns, 1.41 ns, 0.94 ns, 61.9 pJ
+     - 2.59 ns, 0.51 ns, 0.89 ns, 69.7 pJ
+     - 1.30 ns, 0.35 ns, 0.74 ns, 128.7 pJ
+     - 2.89 ns, 1.38 ns, 0.94 ns, 62.3 pJ
+   * - sequence (phase changes)
+     - 3
+     - 3
+     - a step measure failed, no value
+     - 3
+
+Two crossings fail at ff with worst-case passives. The output diode turns off too late or not
+at all in 3 of 10 samples, which lets up to 166 % of the forward charge flow back, and the
+sequence bench fails one of its own step measures. Both stand in ``signoff/pending``. The
+waveforms of the failing ff_wcs runs were overwritten by the ss_bcs runs of the same benches,
+so the cause is not traced yet.

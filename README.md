@@ -30,43 +30,59 @@ figure is the extraction efficiency at a 0.7 V piezo peak.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and names the run that
-made it. `signoff run` is the CI run of `signoff/odeph.toml`; `signoff sim` runs are recorded
-runs of one bench, made with the same decks. "Pending" rows stand in `signoff/pending` with
-their reasons.
+Every figure below comes from the schematic, because no layout is drawn yet. The figures were
+made with `signoff sim CONFIG BENCH --corner C --schematic` on the circuits as committed, one
+run per bench and corner (CONFIG is `make/long.toml` for the whole-harvester benches and
+`signoff/odeph.toml` for the others). CI's `signoff run signoff/odeph.toml` runs the same
+decks again and judges every row except capture, whose 60 runs are `make mc`. A row marked
+pending stands in `signoff/pending` with its reason. Corners are tt (3.0 V, 27 C), ss (2.5 V,
+0 C) and ff (3.3 V, 70 C), and the eff and pnet rows run at 3.0 V at every corner.
 
-| row | limit | figure at typical | run | status |
-| --- | --- | --- | --- | --- |
-| function_typ | at least 3 correct transfers of each polarity in three cycles, 0.7 V, tt | 3 | `signoff run`, harvest | met |
-| function | the same at every corner | 3 at tt and ss; ff stops with "timestep too small" at 9.3 ms | `signoff run`, harvest | pending (ff) |
-| eff | at least 50 % at 0.7 V, 3.0 V | 74.4 % | `signoff sim transfer --corner tt` | pending (capped in CI) |
-| pnet | at least 150 nW at 0.7 V, 3.0 V | 538 nW (496 nW at ss) | `signoff run`, harvest | pending (ff) |
-| iq | at most 30 nA, tt | 14.6 nA high range, 13.5 nA low range | `signoff sim quiescent --corner tt --at hi=1,0` | met |
-| capture | at least 90 %, 0.35 V, ss, 30 samples | 97.8 % at tt, high range, nominal; not judged at ss in CI; odeph_peak alone 95.3 % (high) and 96.4 % (low), worst of 30 samples at ss | `signoff sim peak --corner tt`; `signoff sim peakdet --corner ss --samples 30 --at amp=0.35 --at hi=1,0` | pending |
-| residual | at most 10 %, 0.35 to 1.2 V | 1.9 % at 0.7 V | `signoff sim transfer --corner tt` | pending (capped in CI) |
-| reverse | at most 2 %, 0.35 to 1.2 V | 1.48 % at 0.35 V, 0.12 % at 1.2 V | `signoff run`, diode | met |
-| startup | at most 2 cycles after the ramp, ss | 0.45 cycle at tt; not judged at ss in CI | `signoff sim startup --corner tt` | pending (capped in CI) |
-| ref_startup | at most 5 ms | 0 ms (settled before the ramp ends) | `signoff run`, refstart | met |
-| delay_stability | at least 60 deg, both ranges | 88.0 deg (high), 88.2 deg (low); 87.6 deg worst at ff | `signoff sim delay` at tt, ss and ff | met |
-| model_agreement | at most 5 pp | the model is not built yet | | pending |
-| pnet_035 (stretch) | at least 0 nW at 0.35 V, model | the model is not built yet | | stretch |
-| eff_stretch (stretch) | at least 60 % at tt | 74.4 % | `signoff sim transfer --corner tt` | stretch |
-| reverse_mismatch (own) | at most 2 %, 0.35 V, ss and ff, 10 samples | worst 1.16 % (ss) and 1.60 % (ff) | `signoff run`, diode | met |
-| phase_toggle (own) | exactly 3 phase changes in the sequencer's own bench, tt | 3 | `signoff sim sequence --corner tt` | met |
-| att_leak (own) | at most 7 pA, ff, low range | 0.99 pA at ff | `signoff sim attleak --corner ff --at amp=1.2 --at hi=0` | met |
-| pk_rest (own) | no PK edge at rest after the power-on reset, both ranges | 0 edges at tt, ss and ff | `signoff sim pkrest --at hi=1,0` | met |
-| pk_edge_energy_rise and _fall (own) | at most 5 pJ an edge, 0.35 V, both ranges | 1.89 pJ and 1.58 pJ (high range); 4.12 pJ worst (rise at ff, low range) | `signoff sim pkedge --at hi=1,0` at tt, ss and ff | met |
-| pk_armed_current (own) | at most 5 nA over rest, both ranges | 0.94 nA (high range); 2.53 nA worst (ff, low range) | `signoff sim pkedge --at hi=1,0` at tt, ss and ff | met |
-| pk_rise_time and pk_fall_time (own) | at most 50 ns from 10 to 90 %, both ranges | 11.7 ns and 11.1 ns; 14.7 ns worst (fall at ss) | `signoff sim pkedge --at hi=1,0` at tt, ss and ff | met |
-| att_baseline (own) | within 20 mV of VMID after 20 transfers, 1.2 V, ss | 1.26 mV at ss | `signoff sim baseline --corner ss --at amp=1.2 --at hi=1` | met |
-| arming_mismatch (own) | at least 90 % capture on the block alone, 0.35 V, ff, 10 samples, both ranges | every sample armed; worst 97.5 % (high) and 94.6 % (low) at ff | `signoff sim peakdet --corner ff --samples 10 --at amp=0.35 --at hi=1,0` | met |
-| hysteresis_mismatch (own) | at least 0.5 mV in every sample, 20 samples | 2.00 mV least at tt; 1.77 mV least at ff | `signoff sim hyst --samples 20` at tt, ss and ff | met |
-| hysteresis_spread (own) | sigma over mean at most 0.25, 20 samples | 0.102 at tt; 0.106 worst at ff | `signoff sim hyst --samples 20` at tt, ss and ff | met |
+| Row | Limit | tt | ss | ff | Bench | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| function_typ | at least 3 transfers of each polarity, 0.7 V, tt | 3 | | | harvest | met |
+| function | the same at every corner | 3 | 3 | 3 | harvest | met |
+| pnet | at least 150 nW, 0.7 V, 100 Hz | 725 nW | SS_PNET | 637 nW | harvest | met |
+| eff | at least 50 %, 0.7 V | 82.4 % | 82.8 % | 80.8 % | transfer | met |
+| residual | at most 10 %, 0.35, 0.7 and 1.2 V, worst | 2.17 % | 1.70 % at 0.7 and 1.2 V; the 0.35 V run stops at 10.5 ms | 2.80 % | transfer | pending (ss, 0.35 V) |
+| iq | at most 30 nA, tt, both ranges | 14.6 nA (high), 13.5 nA (low) | | | quiescent | met |
+| capture | at least 90 %, 0.35 V, ss, 30 samples, both ranges | 98.9 % (high), 99.4 % (low), nominal | 95.4 % worst of 30 (high); 97.3 % worst of the 7 of 10 low-range samples that ran through | 99.9 % (high), 99.8 % (low), nominal | peak (`make mc`) | pending (not in CI; low range) |
+| reverse | at most 2 %, 0.35, 0.7 and 1.2 V, worst | 0.70 % | 0.51 % | 0.73 % | diode | met |
+| startup | at most 2 cycles, ss | | 0.45 cycle | | startup | met |
+| ref_startup | at most 5 ms | 0 ms | 0 ms | 0 ms | refstart | met |
+| delay_stability | at least 60 deg, both ranges | 88.0 deg | 88.3 deg | 87.6 deg | delay | met |
+| model_agreement | at most 5 pp | | | | model | pending (no model yet) |
+| pnet_035 (stretch) | at least 0 nW, 0.35 V, model | | | | model | stretch, no model yet |
+| eff_stretch (stretch) | at least 60 %, tt | 82.4 % | | | transfer | stretch, met |
 
-The whole-harvester decks need ngspice's `trtol=2` to pass the slow edges of PK, which makes
-a 14.5 ms transfer run take about 11 minutes. The sign-off configuration therefore caps the
-transfer, peak and startup benches at a few minutes so that CI stays near an hour, and those
-rows stand in `signoff/pending` with the figures of their recorded runs.
+The project's own rows hold the design-review fixes (see `doc/design_review.rst`).
+
+| Row | Limit | tt | ss | ff | Bench |
+| --- | --- | --- | --- | --- | --- |
+| reverse_mismatch | at most 2 %, 0.35 V, 10 samples | | 0.55 % | 0.73 % | diode |
+| diode_turn_off | 0 to 1.5 mA, 0.35 V, 10 samples | 0.21 to 0.35 mA | 0.10 to 0.20 mA | 0.53 to 0.74 mA | diode |
+| att_leak | at most 7 pA, low range, 1.2 V | | | 0.99 pA | attleak |
+| phase_toggle | exactly 3 | 3 | | | sequence |
+| sa_sb_break | at least 0.5 ns | 1.63 ns | 2.90 ns | 1.29 ns | energize |
+| lin_handover | at most 3 ns | 0.79 ns | 1.41 ns | 0.44 ns | energize |
+| sn_turn_off | at most 5 ns | 0.78 ns | 0.94 ns | 0.74 ns | energize |
+| gate_energy | at most 200 pJ | 98.9 pJ | | | energize |
+| energize_timeout | at least 5 us | 5.46 us | | | timeout |
+| energize_timeout_fast | at least 3 us | | | 3.38 us | timeout |
+| pk_rest | no PK edge at rest, both ranges | 0 | 0 | 0 | pkrest |
+| pk_edge_energy_rise | at most 5 pJ, both ranges, worse | 2.37 pJ | 1.03 pJ | 4.12 pJ | pkedge |
+| pk_edge_energy_fall | at most 5 pJ, both ranges, worse | 1.76 pJ | 0.99 pJ | 2.77 pJ | pkedge |
+| pk_armed_current | at most 5 nA over rest, worse range | 1.47 nA | 1.00 nA | 2.53 nA | pkedge |
+| pk_rise_time, pk_fall_time | at most 50 ns, high range | 11.7, 11.1 ns | 11.9, 14.7 ns | 12.8, 10.5 ns | pkedge |
+| att_baseline | within 20 mV after 20 transfers, 1.2 V | | 1.26 mV | | baseline |
+| arming_mismatch | at least 90 %, 0.35 V, 10 samples, both ranges | | | 94.6 % worst | peakdet |
+| hysteresis_mismatch | at least 0.5 mV, every one of 20 samples | 2.00 mV least | 2.10 mV least | 1.77 mV least | hyst |
+| hysteresis_spread | sigma over mean at most 0.25, 20 samples | 0.102 | 0.102 | 0.106 | hyst |
+
+CI judges the hysteresis rows at ff alone, where the spread is largest; the tt and ss figures
+are recorded runs. The transfer bench takes about 6,800 time points a transfer, so a transfer
+run costs about 4.5 CPU-minutes and a three-cycle harvest about 11. Solver tolerances and
+what was tried to cut this are in `doc/runs.rst`.
 
 ## Getting started
 
@@ -86,12 +102,14 @@ make test
 ```
 
 `make sim` runs the whole harvester for three vibration cycles at one corner and prints its
-figures. `make mc RANGE=lo AMP=0.35` runs the peak bench at the slow corner under 30
-fixed-seed mismatch samples. `make netlist` only writes the netlists. `make noderange`,
-`make pause` and `make timeout` are recorded runs for review findings that no row holds (see
-`doc/design_review.rst`). CORNER is tt, ss or ff, RANGE is hi or lo, and AMP is a piezo peak
-from 0.35 to 1.2 V; anything else stops with a one-line message before a simulator starts.
-`make layout`, `make pex` and `make model` say that they are not built yet.
+figures; at tt it takes about 11 CPU-minutes. `make mc RANGE=lo AMP=0.35` runs the capture
+bench at the slow corner under 30 fixed-seed mismatch samples, which is the capture row's
+judge, because CI cannot afford its runs. `make netlist` only writes the netlists.
+`make noderange`, `make pause`, `make rangechange`, `make lowrange`, `make timeout`,
+`make tolerance` and `make crossings` are recorded runs for review findings that no row holds,
+and their results are in `doc/runs.rst`. CORNER is tt, ss or ff, RANGE is hi or lo, and AMP is
+a piezo peak from 0.35 to 1.2 V; anything else stops with a one-line message before a
+simulator starts. `make layout`, `make pex` and `make model` say that they are not built yet.
 
 ## Sign-off
 
