@@ -42,7 +42,7 @@ pending stands in `signoff/pending` with its reason. Corners are tt (3.0 V, 27 C
 | --- | --- | --- | --- | --- | --- | --- |
 | function_typ | at least 3 transfers of each polarity, 0.7 V, tt | 3 | | | harvest | met |
 | function | the same at every corner | 3 | 3 | 3 | harvest | met |
-| pnet | at least 150 nW, 0.7 V, 100 Hz | 725 nW | SS_PNET | 637 nW | harvest | met |
+| pnet | at least 150 nW, 0.7 V, 100 Hz | 725 nW | 688 nW | 637 nW | harvest | met |
 | eff | at least 50 %, 0.7 V | 82.4 % | 82.8 % | 80.8 % | transfer | met |
 | residual | at most 10 %, 0.35, 0.7 and 1.2 V, worst | 2.17 % | 1.70 % at 0.7 and 1.2 V; the 0.35 V run stops at 10.5 ms | 2.80 % | transfer | pending (ss, 0.35 V) |
 | iq | at most 30 nA, tt, both ranges | 14.6 nA (high), 13.5 nA (low) | | | quiescent | met |
