@@ -145,7 +145,8 @@ is recorded rather than held by a row is a make target, and its last result is i
      - ``pk_edge_energy_rise``, ``pk_edge_energy_fall``, ``pk_armed_current``,
        ``pk_rise_time`` and ``pk_fall_time`` rows (``pkedge`` bench, tt, ss and ff, both
        ranges); ``pk_rest`` row (``pkrest`` bench) for PK at rest after the power-on reset,
-       with the planted fault ``peak_hold_unused``
+       with the planted fault ``peak_hold_unused``, which pk_rest no longer catches
+       and which stands in ``signoff/pending`` as a listed miss
    * - DR-17
      - high
      - eff took storage energy from 0.5 us before ZEN to 10 us after it, so DR-16's costs

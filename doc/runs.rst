@@ -159,15 +159,17 @@ design-failure notes, each on the transfer bench at tt and 0.7 V (schematic):
      - the same figures (eff_pct 82.186) in 255 s instead of 289 s, kept
 
 A transfer therefore still takes about 6,800 time points, a transfer run about 4.5
-CPU-minutes and a three-cycle harvest about 11, and CI's sign-off comes to more than its
-budget of 150 CPU-minutes. This stands in ``signoff/pending``.
+CPU-minutes and a three-cycle harvest about 11 (``make sim`` at tt took 662 CPU-seconds,
+against an aim of 5 minutes). CI's sign-off of ``signoff/odeph.toml`` took 133 CPU-minutes and
+22.7 minutes on 8 cores, inside its budget of 150 only because the capture row's 60 runs are
+left to ``make mc``. This stands in ``signoff/pending``.
 
 The pair was made again at 0.35 V on the present cells with ``make tolerance CORNER=tt``
 (transfer bench with 3 ms of rest before the source, as it was then). The signed-off options
 gave eff_pct 66.872 and residual_pct 2.1670 in 6,737 points a transfer, and the tightened
-ones 66.864 and 2.1669 in 17,346, so the figures move by 0.008 and 0.0001 points. The 0.7 V
-half of that run was not finished when this was written; the 0.7 V pair above is the one
-that stands.
+ones 66.864 and 2.1669 in 17,346, so the figures move by 0.008 and 0.0001 points. At 0.7 V the
+same run gave 82.186 and 1.9536 in 6,778 points a transfer against 82.183 and 1.9533 in
+17,464, a move of 0.003 and 0.0003 points.
 
 Node range (DR-8, DR-22)
 ------------------------
