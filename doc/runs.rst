@@ -160,9 +160,12 @@ design-failure notes, each on the transfer bench at tt and 0.7 V (schematic):
 
 A transfer therefore still takes about 6,800 time points, a transfer run about 4.5
 CPU-minutes and a three-cycle harvest about 11 (``make sim`` at tt took 662 CPU-seconds,
-against an aim of 5 minutes). CI's sign-off of ``signoff/odeph.toml`` took 133 CPU-minutes and
-22.7 minutes on 8 cores, inside its budget of 150 only because the capture row's 60 runs are
-left to ``make mc``. This stands in ``signoff/pending``.
+against an aim of 5 minutes). Two CI runs of the same configurations took 133 CPU-minutes
+(22.7 minutes on 8 cores, ``signoff/odeph.toml`` alone) and 154 CPU-minutes (26.7 minutes, all
+three configurations), against a budget of 150, with the capture row's 60 runs left to
+``make mc``. About 15 of those CPU-minutes repeat the tt harvest and transfer runs, because
+eff and pnet name vdd = 3.0 while function and residual take the same supply by default, and
+signoff runs each set apart. This stands in ``signoff/pending``.
 
 The pair was made again at 0.35 V on the present cells with ``make tolerance CORNER=tt``
 (transfer bench with 3 ms of rest before the source, as it was then). The signed-off options
