@@ -19,7 +19,7 @@ import sys
 
 import numpy as np
 
-from .measure import MeasureError, edges, integral
+from .measure import MeasureError, edges, integral, read_table
 
 COLUMNS = ("time", "i(vml)", "v(lx)", "v(vst)", "i(vst)", "i(vcell)", "i(vsub)", "v(x1.gmain)", "v(x1.gtail)", "v(ptrel)")
 WAVES = "waves.txt"
@@ -30,22 +30,7 @@ OVERSHOOT = 0.3
 
 def read(path):
     """Columns of the table by name. A missing, short or garbled file raises MeasureError."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file; the bench wrote no waveforms")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if tuple(header) != COLUMNS:
-            raise MeasureError(f"{path}: columns {header}, expected {list(COLUMNS)}")
-        try:
-            table = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: unreadable line ({error})") from None
-    if table.shape[0] < 10 or table.shape[1] != len(COLUMNS):
-        raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not a number")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    _, table = read_table(path, (COLUMNS,))
     return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 
 

@@ -92,17 +92,17 @@ class Transfer:
         return self.capture >= CLOSE_MIN and self.residual < RESIDUAL_MAX and self.charge_c > 0
 
 
-def read(path):
-    """The table a bench wrote, with or without the inductor current as a last column.
+def read_table(path, headers):
+    """Header and table of a wrdata file whose header is one of headers (tuples of names).
 
-    A missing, short or garbled file raises MeasureError.
+    A missing, short or garbled file, or time running backwards, raises MeasureError.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file; the bench wrote no waveforms")
     with open(path) as handle:
         header = tuple(handle.readline().split())
-        if header not in (COLUMNS, COLUMNS + (INDUCTOR,)):
-            raise MeasureError(f"{path}: columns {list(header)}, expected {list(COLUMNS)} and optionally {INDUCTOR}")
+        if header not in headers:
+            raise MeasureError(f"{path}: columns {list(header)}, expected {' or '.join(str(list(h)) for h in headers)}")
         try:
             table = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
@@ -111,11 +111,16 @@ def read(path):
         raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not a number")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
+    if np.any(np.diff(table[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
+    return header, table
+
+
+def read(path):
+    """The table a bench wrote, with or without the inductor current as a last column."""
+    header, table = read_table(path, (COLUMNS, COLUMNS + (INDUCTOR,)))
     inductor = table[:, 7] if len(header) > len(COLUMNS) else None
-    return Waves(time, table[:, 1] - table[:, 2], table[:, 3], table[:, 4], table[:, 5], table[:, 6], inductor)
+    return Waves(table[:, 0], table[:, 1] - table[:, 2], table[:, 3], table[:, 4], table[:, 5], table[:, 6], inductor)
 
 
 def edges(time, signal, threshold, rising):
@@ -340,20 +345,7 @@ RANGE_ABOVE = 0.3
 
 def read_range(path):
     """Node voltages of a node-range table (RANGE_COLUMNS), as a dict of arrays."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file; the bench wrote no waveforms")
-    with open(path) as handle:
-        header = tuple(handle.readline().split())
-        if header != RANGE_COLUMNS:
-            raise MeasureError(f"{path}: columns {list(header)}, expected {list(RANGE_COLUMNS)}")
-        try:
-            table = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: unreadable line ({error})") from None
-    if table.shape[0] < 10 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, or a value that is not a number")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    header, table = read_table(path, (RANGE_COLUMNS,))
     return {name[2:-1] if name.endswith(")") else name: table[:, index] for index, name in enumerate(header)}
 
 
