@@ -275,20 +275,21 @@ def points_per_transfer(waves, count):
 
 def transfer_figures(waves):
     """Efficiency over whole half cycles, residual, and the fixed cost of a half cycle, worse polarity."""
-    found = transfers(waves)
+    # Energies need the quiescent power; without it the residual still stands
+    try:
+        quiescent, missing = quiescent_power(waves), None
+    except MeasureError as error:
+        quiescent, missing = None, error
+    found = transfers(waves, quiescent)
     figures = {
         "early_energizes": early_energizes(waves),
         "residual_pct": 100 * worse(found, lambda t: t.residual, max),
         "n_transfers": len(found),
         "points_per_transfer": points_per_transfer(waves, len(found)),
     }
+    if missing is not None:
+        raise PartialFigures(f"eff_pct, fixed_nj and quiescent_nw not measured: {missing}", figures)
 
-    # Energies need the quiescent power; without it the residual still stands
-    try:
-        quiescent = quiescent_power(waves)
-    except MeasureError as error:
-        raise PartialFigures(f"eff_pct, fixed_nj and quiescent_nw not measured: {error}", figures) from None
-    found = transfers(waves, quiescent)
     figures["eff_pct"] = 100 * worse(found, lambda t: t.efficiency, min)
     figures["fixed_nj"] = 1e9 * worse(found, lambda t: delivered(waves, t.stop) - t.energy_j, max)
     figures["quiescent_nw"] = 1e9 * quiescent
