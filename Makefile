@@ -83,7 +83,7 @@ rangechange: netlist
 
 # The low range at its largest swing, fast and hot, where the attenuator's leak is largest
 lowrange: netlist
-	signoff sim $(LONG) harvest --corner ff --schematic --at amp=1.2 --at hi=0 --at vdd=3.3 | tee build/lowrange.txt
+	signoff sim $(LONG) harvest --corner ff --schematic --at amp=1.2 --at hi=0 --at vdd=3.3 --at trtol=1 | tee build/lowrange.txt
 
 # The transfer bench as signed off and with reltol, abstol, vntol and chgtol ten times tighter
 TOLERANCE := make/tolerance.toml

@@ -3,7 +3,9 @@
 .param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=3m
 .param ipk={amp*twopi*freq*cpz/2}
 .param tstop={settle + 3.15/freq}
-.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2 klu
+* make lowrange passes trtol=1, because with 2 the low-range run at ff stopped before its first transfer
+.param trtol=2
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol={trtol} klu
 .include spice/odeph.spice
 .include benches/parts.spice
 Vrange rangesel 0 {hi}

@@ -5,7 +5,8 @@
 .param tlow={settle + 1.3/freq}
 .param thigh={settle + 2.8/freq}
 .param tstop={settle + 4.15/freq}
-.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 klu
+* trtol=1: with the default, the run stopped on a NaN iterate 7.9 ms after RANGE went low
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=1 klu
 .include spice/odeph.spice
 .include benches/parts.spice
 
