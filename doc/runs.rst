@@ -158,6 +158,20 @@ design-failure notes, each on the transfer bench at tt and 0.7 V (schematic):
    * - KLU in place of Sparse
      - the same figures (eff_pct 82.186) in 255 s instead of 289 s, kept
 
+A profile of the transfer bench at tt and 0.7 V (all nodes saved around the first transfer)
+shows where the points go. The first transfer took 5,366 accepted points within 5 us of ZEN's
+rise: about 1,200 in the 17 ns after ZEN rises, where some 60 logic nodes of the sequencer,
+the diode's latches, the current-peak detector and the switch drivers cross mid-rail one
+after another, and about 3,800 between 2 and 3 us, where ZC falls, SN opens, LX flies up,
+the diode turns on and off and the empty step toggles the phase. Each edge costs 20 to 250
+points, and 3,248 of the run's 13,051 time points were rejected. With the output diode
+replaced by a diode-connected PMOS in a diagnostic copy, the transfer took 3,763 points, so
+the diode's latches account for about 1,600. The power-up before the source starts took
+3,257 points, 1,244 of them in the 0.5 us storage step (a 50 us step took more, not fewer).
+The solver options tried on the same bench are in the design-failure note "Whole-harvester
+stops that no shorter step recovers". The trapezoidal method took 26 % fewer points but
+stopped at ff, so the decks keep gear.
+
 A transfer therefore still takes about 6,800 time points, a transfer run about 4.5
 CPU-minutes and a three-cycle harvest about 11 (``make sim`` at tt took 662 CPU-seconds,
 against an aim of 5 minutes). Two CI runs of the same configurations took 133 CPU-minutes
@@ -222,20 +236,43 @@ Range change during a vibration (DR-22)
 ---------------------------------------
 
 ``make rangechange CORNER=tt AMP=0.7`` switches RANGE from high to low in the middle of the
-second half cycle and back 15 ms later. The run at tt made three transfers and then stopped
-with "timestep too small" at 23.9 ms, 7.9 ms after RANGE went low, in the output PMOS's
-substrate pnp. Up to the stop no pad went below -10 mV, LIN reached -66 mV at its handovers
-and LX 824 mV over VST. This is the first recorded attempt, and the row stands in
-``signoff/pending``.
+second half cycle and back 15 ms later. With the deck's first options (trtol at its default)
+the run stopped at 23.9 ms, 7.9 ms after RANGE went low. With trtol=1 it ran through all
+eight transfers (25 CPU-minutes, schematic). The closures were the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - RANGE
+     - Piezo voltage at closure
+   * - 8.35 ms, 13.35 ms
+     - high
+     - 692 mV, -683 mV
+   * - 19.73 ms, 23.91 ms, 29.58 ms, 33.34 ms
+     - low
+     - 504 mV, -456 mV, 484 mV, -531 mV
+   * - 38.35 ms, 43.35 ms
+     - high again
+     - 683 mV, -683 mV
+
+On the low range the delay is ten times longer than the 100 Hz vibration needs, so the
+closures come at 65 to 76 % of the 0.7 V peak, and the harvester keeps transferring in both
+polarities. No pad went below -9.7 mV. LIN dipped to -65.8 mV at its handovers (under 1.5 ns)
+and LX rose 824 mV over VST for 7.8 ns, the overshoot of the node-range run.
 
 Low range at 1.2 V, fast and hot (DR-14)
 ----------------------------------------
 
-``make lowrange`` runs the harvest bench at ff (3.3 V, 70 C) on the low range at 1.2 V. It
-stopped with "timestep too small" at 7.52 ms, node lin, 4.5 ms after the 10 Hz source
-started and before the first transfer, with PA at 24 mV and a steady 51 nA from the storage
-(see ``doc/failures/harvester-lowrange-stop-ff.md``). Capture of both polarities there is not
-shown yet, and the run stands in ``signoff/pending``.
+``make lowrange`` runs the harvest bench at ff (3.3 V, 70 C) on the low range at 1.2 V. With
+the harvest deck's trtol=2 it stopped at 7.52 ms, before the first transfer (see
+``doc/failures/harvester-lowrange-stop-ff.md``). With trtol=1, which the target now passes,
+it made one transfer of each polarity, at 53.9 ms and 103.9 ms, each closing at 99.88 % of
+the true peak with 2.34 % left, and then stopped with "timestep too small" at 153.8 ms, at
+the third closure (8 CPU-minutes, schematic, figures from the measure's transfer finder on
+the waveforms written up to the stop). Capture of both polarities at fast and hot is shown.
+The stop is one of those listed in ``signoff/pending`` (see
+``doc/failures/ngspice-osdi-failed-iterate.md``).
 
 Capture under mismatch (make mc)
 --------------------------------
