@@ -5,12 +5,13 @@ v(ptrel), and writes one table with ngspice's wrdata (wr_singlescale, wr_vecname
 columns below, in this order. i(vml) is the inductor current towards LX, i(vst) the current
 into storage, i(vcell) the current that the cell draws from storage through its own VST pin,
 i(vsub) the substrate pnp's collector current, and each gate column is one segment of the pass
-device. The pass device conducts while any of its gates is below VST/2. Reverse charge is the
-inductor's charge from its zero crossing until LX falls back through VST/2, where the sequencer
-closes SN. It includes what LX's own capacitance gives back, so it bounds the charge that
-flows back through the pass device. LX is held static from
-the start to a third of the release time, and the idle current is taken over the second
-eighth of it.
+device. The pass device conducts while any of its gates is below VST/2. A gate that rests at
+the cell's hold level, about one threshold below VST, counts as off, although the segment still
+carries a small current there. Reverse charge is the inductor's charge from its zero crossing
+until LX falls back through VST/2, where the sequencer closes SN. It includes what LX's own
+capacitance gives back, so it bounds the charge that flows back through the pass device. LX is
+held static from the start to a third of the release time, and the idle current is taken over
+the second eighth of it.
 """
 
 import argparse
