@@ -515,167 +515,143 @@ C {lab_pin.sym} -20 2720 0 1 {name=l331 sig_type=std_logic lab=main_buffer}
 C {lab_pin.sym} 20 2750 0 0 {name=l332 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 2720 0 0 {name=l333 sig_type=std_logic lab=GND}
 T {1 ns edge into the 750u gate} 60 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2720 0 0 {name=Mg8 w=32u l=0.45u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2720 0 0 {name=Mg8 w=16u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2750 0 0 {name=l334 sig_type=std_logic lab=gmain}
 C {lab_pin.sym} 400 2720 0 1 {name=l335 sig_type=std_logic lab=main_buffer}
-C {lab_pin.sym} 440 2690 0 0 {name=l336 sig_type=std_logic lab=main_off}
+C {lab_pin.sym} 440 2690 0 0 {name=l336 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 440 2720 0 0 {name=l337 sig_type=std_logic lab=VST}
 T {turn-off over a few ns, the tail segment takes the current} 480 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2720 0 0 {name=Mg8a w=32u l=0.45u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 2750 0 0 {name=l338 sig_type=std_logic lab=main_off}
-C {lab_pin.sym} 820 2720 0 1 {name=l339 sig_type=std_logic lab=armedb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2720 0 0 {name=Mknee w=20u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2750 0 0 {name=l338 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 820 2720 0 1 {name=l339 sig_type=std_logic lab=knee}
 C {lab_pin.sym} 860 2690 0 0 {name=l340 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 860 2720 0 0 {name=l341 sig_type=std_logic lab=VST}
-T {off to VST once armed} 900 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2720 0 0 {name=Mg10 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2750 0 0 {name=l342 sig_type=std_logic lab=gmain}
-C {lab_pin.sym} 1240 2720 0 1 {name=l343 sig_type=std_logic lab=main_buffer}
-C {lab_pin.sym} 1280 2690 0 0 {name=l344 sig_type=std_logic lab=main_hold}
-C {lab_pin.sym} 1280 2720 0 0 {name=l345 sig_type=std_logic lab=knee}
-T {off to the hold level before the first turn-on} 1320 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2720 0 0 {name=Mg10a w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 2750 0 0 {name=l346 sig_type=std_logic lab=main_hold}
-C {lab_pin.sym} 1660 2720 0 1 {name=l347 sig_type=std_logic lab=armed}
-C {lab_pin.sym} 1700 2690 0 0 {name=l348 sig_type=std_logic lab=knee}
-C {lab_pin.sym} 1700 2720 0 0 {name=l349 sig_type=std_logic lab=knee}
-T {cut once armed} 1740 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2880 0 0 {name=Mg9 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2910 0 0 {name=l350 sig_type=std_logic lab=gmain}
-C {lab_pin.sym} -20 2880 0 1 {name=l351 sig_type=std_logic lab=LX}
-C {lab_pin.sym} 20 2850 0 0 {name=l352 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 20 2880 0 0 {name=l353 sig_type=std_logic lab=VST}
-T {full off once LX falls below VST by a threshold} 60 2860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2880 0 0 {name=Mknee w=20u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 2910 0 0 {name=l354 sig_type=std_logic lab=knee}
-C {lab_pin.sym} 400 2880 0 1 {name=l355 sig_type=std_logic lab=knee}
-C {lab_pin.sym} 440 2850 0 0 {name=l356 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 440 2880 0 0 {name=l357 sig_type=std_logic lab=VST}
-T {diode, sets the hold level} 480 2860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2880 0 0 {name=Mknee_sink w=1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 2850 0 0 {name=l358 sig_type=std_logic lab=knee}
-C {lab_pin.sym} 820 2880 0 1 {name=l359 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 860 2910 0 0 {name=l360 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 860 2880 0 0 {name=l361 sig_type=std_logic lab=GND}
-T {an eighth of Mbias, about 2 uA while LX is high} 900 2860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 2880 0 0 {name=Cknee w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1260 2850 0 0 {name=l362 sig_type=std_logic lab=LX}
-C {lab_pin.sym} 1260 2910 0 0 {name=l363 sig_type=std_logic lab=knee_kick}
-T {about 100 fF against the kick device's gate} 1320 2860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1680 2880 0 0 {name=Rknee w=0.5u l=80u b=0 m=1 model=rhigh body=GND spiceprefix=X}
-C {lab_pin.sym} 1680 2850 0 0 {name=l364 sig_type=std_logic lab=knee_kick}
-C {lab_pin.sym} 1680 2910 0 0 {name=l365 sig_type=std_logic lab=GND}
-T {about 200 kohm, the kick outlasts the slowest turn-on} 1740 2860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3040 0 0 {name=Mknee_kick w=6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3010 0 0 {name=l366 sig_type=std_logic lab=knee}
-C {lab_pin.sym} -20 3040 0 1 {name=l367 sig_type=std_logic lab=knee_kick}
-C {lab_pin.sym} 20 3070 0 0 {name=l368 sig_type=std_logic lab=knee_kick_s}
-C {lab_pin.sym} 20 3040 0 0 {name=l369 sig_type=std_logic lab=GND}
-T {pulls the hold level down during the kick} 60 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3040 0 0 {name=Mknee_arm w=6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 3010 0 0 {name=l370 sig_type=std_logic lab=knee_kick_s}
-C {lab_pin.sym} 400 3040 0 1 {name=l371 sig_type=std_logic lab=armedb}
-C {lab_pin.sym} 440 3070 0 0 {name=l372 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 440 3040 0 0 {name=l373 sig_type=std_logic lab=GND}
-T {ends the kick at the first turn-on, since from there it only burns current} 480 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 3040 0 0 {name=Mlx_p w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 3070 0 0 {name=l374 sig_type=std_logic lab=lx_low}
-C {lab_pin.sym} 820 3040 0 1 {name=l375 sig_type=std_logic lab=LX}
-C {lab_pin.sym} 860 3010 0 0 {name=l376 sig_type=std_logic lab=VST}
+T {diode, sets the hold level} 900 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2720 0 0 {name=Mknee_sink w=1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2690 0 0 {name=l342 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 1240 2720 0 1 {name=l343 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1280 2750 0 0 {name=l344 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1280 2720 0 0 {name=l345 sig_type=std_logic lab=GND}
+T {an eighth of Mbias, about 2 uA while LX is high} 1320 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 2720 0 0 {name=Cknee w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1680 2690 0 0 {name=l346 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 1680 2750 0 0 {name=l347 sig_type=std_logic lab=knee_kick}
+T {about 100 fF against the kick device's gate} 1740 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 2880 0 0 {name=Rknee w=0.5u l=80u b=0 m=1 model=rhigh body=GND spiceprefix=X}
+C {lab_pin.sym} 0 2850 0 0 {name=l348 sig_type=std_logic lab=knee_kick}
+C {lab_pin.sym} 0 2910 0 0 {name=l349 sig_type=std_logic lab=GND}
+T {about 200 kohm, the kick outlasts the slowest turn-on} 60 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2880 0 0 {name=Mknee_kick w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2850 0 0 {name=l350 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 400 2880 0 1 {name=l351 sig_type=std_logic lab=knee_kick}
+C {lab_pin.sym} 440 2910 0 0 {name=l352 sig_type=std_logic lab=knee_kick_s}
+C {lab_pin.sym} 440 2880 0 0 {name=l353 sig_type=std_logic lab=GND}
+T {pulls the hold level down during the kick} 480 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2880 0 0 {name=Mknee_arm w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2850 0 0 {name=l354 sig_type=std_logic lab=knee_kick_s}
+C {lab_pin.sym} 820 2880 0 1 {name=l355 sig_type=std_logic lab=armedb}
+C {lab_pin.sym} 860 2910 0 0 {name=l356 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 860 2880 0 0 {name=l357 sig_type=std_logic lab=GND}
+T {ends the kick at the first turn-on, since from there it only burns current} 900 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2880 0 0 {name=Mlx_p w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2910 0 0 {name=l358 sig_type=std_logic lab=lx_low}
+C {lab_pin.sym} 1240 2880 0 1 {name=l359 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 1280 2850 0 0 {name=l360 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1280 2880 0 0 {name=l361 sig_type=std_logic lab=VST}
+T {LX inverter, off while LX sits at VST} 1320 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2880 0 0 {name=Mlx_n w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2850 0 0 {name=l362 sig_type=std_logic lab=lx_low}
+C {lab_pin.sym} 1660 2880 0 1 {name=l363 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 1700 2910 0 0 {name=l364 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1700 2880 0 0 {name=l365 sig_type=std_logic lab=GND}
+T {LX inverter} 1740 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3040 0 0 {name=Mh1 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3070 0 0 {name=l366 sig_type=std_logic lab=tail_enable_s}
+C {lab_pin.sym} -20 3040 0 1 {name=l367 sig_type=std_logic lab=armedb}
+C {lab_pin.sym} 20 3010 0 0 {name=l368 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 20 3040 0 0 {name=l369 sig_type=std_logic lab=VST}
+T {NOR3, on from the first turn-on to the tail's turn-off} 60 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3040 0 0 {name=Mh2 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3070 0 0 {name=l370 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} 400 3040 0 1 {name=l371 sig_type=std_logic lab=tail_done}
+C {lab_pin.sym} 440 3010 0 0 {name=l372 sig_type=std_logic lab=tail_enable_t}
+C {lab_pin.sym} 440 3040 0 0 {name=l373 sig_type=std_logic lab=VST}
+T {NOR3 pull-up} 480 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3040 0 0 {name=Mh2x w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3070 0 0 {name=l374 sig_type=std_logic lab=tail_enable_t}
+C {lab_pin.sym} 820 3040 0 1 {name=l375 sig_type=std_logic lab=lx_low}
+C {lab_pin.sym} 860 3010 0 0 {name=l376 sig_type=std_logic lab=tail_enable_s}
 C {lab_pin.sym} 860 3040 0 0 {name=l377 sig_type=std_logic lab=VST}
-T {LX inverter, off while LX sits at VST} 900 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3040 0 0 {name=Mlx_n w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 3010 0 0 {name=l378 sig_type=std_logic lab=lx_low}
-C {lab_pin.sym} 1240 3040 0 1 {name=l379 sig_type=std_logic lab=LX}
+T {NOR3 pull-up} 900 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3040 0 0 {name=Mh3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3010 0 0 {name=l378 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} 1240 3040 0 1 {name=l379 sig_type=std_logic lab=armedb}
 C {lab_pin.sym} 1280 3070 0 0 {name=l380 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 3040 0 0 {name=l381 sig_type=std_logic lab=GND}
-T {LX inverter} 1320 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 3040 0 0 {name=Mh1 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 3070 0 0 {name=l382 sig_type=std_logic lab=tail_enable_s}
-C {lab_pin.sym} 1660 3040 0 1 {name=l383 sig_type=std_logic lab=armedb}
-C {lab_pin.sym} 1700 3010 0 0 {name=l384 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 1700 3040 0 0 {name=l385 sig_type=std_logic lab=VST}
-T {NOR3, on from the first turn-on to the tail's turn-off} 1740 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=Mh2 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3230 0 0 {name=l386 sig_type=std_logic lab=tail_enable}
-C {lab_pin.sym} -20 3200 0 1 {name=l387 sig_type=std_logic lab=tail_done}
-C {lab_pin.sym} 20 3170 0 0 {name=l388 sig_type=std_logic lab=tail_enable_t}
-C {lab_pin.sym} 20 3200 0 0 {name=l389 sig_type=std_logic lab=VST}
-T {NOR3 pull-up} 60 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 3200 0 0 {name=Mh2x w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 3230 0 0 {name=l390 sig_type=std_logic lab=tail_enable_t}
-C {lab_pin.sym} 400 3200 0 1 {name=l391 sig_type=std_logic lab=lx_low}
-C {lab_pin.sym} 440 3170 0 0 {name=l392 sig_type=std_logic lab=tail_enable_s}
-C {lab_pin.sym} 440 3200 0 0 {name=l393 sig_type=std_logic lab=VST}
-T {NOR3 pull-up} 480 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3200 0 0 {name=Mh3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 3170 0 0 {name=l394 sig_type=std_logic lab=tail_enable}
-C {lab_pin.sym} 820 3200 0 1 {name=l395 sig_type=std_logic lab=armedb}
-C {lab_pin.sym} 860 3230 0 0 {name=l396 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 860 3200 0 0 {name=l397 sig_type=std_logic lab=GND}
-T {NOR3 pull-down} 900 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3200 0 0 {name=Mh4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 3170 0 0 {name=l398 sig_type=std_logic lab=tail_enable}
-C {lab_pin.sym} 1240 3200 0 1 {name=l399 sig_type=std_logic lab=tail_done}
+T {NOR3 pull-down} 1320 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3040 0 0 {name=Mh4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 3010 0 0 {name=l382 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} 1660 3040 0 1 {name=l383 sig_type=std_logic lab=tail_done}
+C {lab_pin.sym} 1700 3070 0 0 {name=l384 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1700 3040 0 0 {name=l385 sig_type=std_logic lab=GND}
+T {NOR3 pull-down} 1740 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3200 0 0 {name=Mh4x w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 0 {name=l386 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} -20 3200 0 1 {name=l387 sig_type=std_logic lab=lx_low}
+C {lab_pin.sym} 20 3230 0 0 {name=l388 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 3200 0 0 {name=l389 sig_type=std_logic lab=GND}
+T {NOR3 pull-down} 60 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3200 0 0 {name=Mh5 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3170 0 0 {name=l390 sig_type=std_logic lab=tail_drive}
+C {lab_pin.sym} 400 3200 0 1 {name=l391 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} 440 3230 0 0 {name=l392 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 440 3200 0 0 {name=l393 sig_type=std_logic lab=GND}
+T {first of three inverters} 480 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3200 0 0 {name=Mh6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3230 0 0 {name=l394 sig_type=std_logic lab=tail_drive}
+C {lab_pin.sym} 820 3200 0 1 {name=l395 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} 860 3170 0 0 {name=l396 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 860 3200 0 0 {name=l397 sig_type=std_logic lab=VST}
+T {P twice N} 900 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3200 0 0 {name=Mh7 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3170 0 0 {name=l398 sig_type=std_logic lab=tail_buffer}
+C {lab_pin.sym} 1240 3200 0 1 {name=l399 sig_type=std_logic lab=tail_drive}
 C {lab_pin.sym} 1280 3230 0 0 {name=l400 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 3200 0 0 {name=l401 sig_type=std_logic lab=GND}
-T {NOR3 pull-down} 1320 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3200 0 0 {name=Mh4x w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 3170 0 0 {name=l402 sig_type=std_logic lab=tail_enable}
-C {lab_pin.sym} 1660 3200 0 1 {name=l403 sig_type=std_logic lab=lx_low}
-C {lab_pin.sym} 1700 3230 0 0 {name=l404 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1700 3200 0 0 {name=l405 sig_type=std_logic lab=GND}
-T {NOR3 pull-down} 1740 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3360 0 0 {name=Mh5 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3330 0 0 {name=l406 sig_type=std_logic lab=tail_drive}
-C {lab_pin.sym} -20 3360 0 1 {name=l407 sig_type=std_logic lab=tail_enable}
+T {taper of four} 1320 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 3200 0 0 {name=Mh8 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 3230 0 0 {name=l402 sig_type=std_logic lab=tail_buffer}
+C {lab_pin.sym} 1660 3200 0 1 {name=l403 sig_type=std_logic lab=tail_drive}
+C {lab_pin.sym} 1700 3170 0 0 {name=l404 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1700 3200 0 0 {name=l405 sig_type=std_logic lab=VST}
+T {P twice N} 1740 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3360 0 0 {name=Mh9 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3330 0 0 {name=l406 sig_type=std_logic lab=gtail}
+C {lab_pin.sym} -20 3360 0 1 {name=l407 sig_type=std_logic lab=tail_buffer}
 C {lab_pin.sym} 20 3390 0 0 {name=l408 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 3360 0 0 {name=l409 sig_type=std_logic lab=GND}
-T {first of three inverters} 60 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 3360 0 0 {name=Mh6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 3390 0 0 {name=l410 sig_type=std_logic lab=tail_drive}
-C {lab_pin.sym} 400 3360 0 1 {name=l411 sig_type=std_logic lab=tail_enable}
-C {lab_pin.sym} 440 3330 0 0 {name=l412 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 440 3360 0 0 {name=l413 sig_type=std_logic lab=VST}
-T {P twice N} 480 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3360 0 0 {name=Mh7 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 3330 0 0 {name=l414 sig_type=std_logic lab=tail_buffer}
-C {lab_pin.sym} 820 3360 0 1 {name=l415 sig_type=std_logic lab=tail_drive}
-C {lab_pin.sym} 860 3390 0 0 {name=l416 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 860 3360 0 0 {name=l417 sig_type=std_logic lab=GND}
-T {taper of four} 900 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3360 0 0 {name=Mh8 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 3390 0 0 {name=l418 sig_type=std_logic lab=tail_buffer}
-C {lab_pin.sym} 1240 3360 0 1 {name=l419 sig_type=std_logic lab=tail_drive}
-C {lab_pin.sym} 1280 3330 0 0 {name=l420 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 1280 3360 0 0 {name=l421 sig_type=std_logic lab=VST}
-T {P twice N} 1320 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3360 0 0 {name=Mh9 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 3330 0 0 {name=l422 sig_type=std_logic lab=gtail}
-C {lab_pin.sym} 1660 3360 0 1 {name=l423 sig_type=std_logic lab=tail_buffer}
-C {lab_pin.sym} 1700 3390 0 0 {name=l424 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1700 3360 0 0 {name=l425 sig_type=std_logic lab=GND}
-T {1 ns turn-on edge into the 250u gate} 1740 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3520 0 0 {name=Mh10 w=32u l=0.45u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3550 0 0 {name=l426 sig_type=std_logic lab=gtail}
-C {lab_pin.sym} -20 3520 0 1 {name=l427 sig_type=std_logic lab=tail_buffer}
-C {lab_pin.sym} 20 3490 0 0 {name=l428 sig_type=std_logic lab=knee}
-C {lab_pin.sym} 20 3520 0 0 {name=l429 sig_type=std_logic lab=knee}
-T {fast turn-off to the hold level, own well on knee against the body effect} 60 3500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 3520 0 0 {name=Mh11 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 3550 0 0 {name=l430 sig_type=std_logic lab=gtail}
-C {lab_pin.sym} 400 3520 0 1 {name=l431 sig_type=std_logic lab=LX}
-C {lab_pin.sym} 440 3490 0 0 {name=l432 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 440 3520 0 0 {name=l433 sig_type=std_logic lab=VST}
-T {full off once LX falls below VST by a threshold} 480 3500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 3520 0 0 {name=Cwlx C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840 3490 0 0 {name=l434 sig_type=std_logic lab=LX}
-C {lab_pin.sym} 840 3550 0 0 {name=l435 sig_type=std_logic lab=GND}
-T {LX wiring} 900 3500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 3520 0 0 {name=Cwclr C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260 3490 0 0 {name=l436 sig_type=std_logic lab=CLR}
-C {lab_pin.sym} 1260 3550 0 0 {name=l437 sig_type=std_logic lab=GND}
-T {CLR wiring} 1320 3500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 3520 0 0 {name=Cwvst C=100f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680 3490 0 0 {name=l438 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 1680 3550 0 0 {name=l439 sig_type=std_logic lab=GND}
-T {supply wiring} 1740 3500 0 0 0.2 0.2 {}
+T {1 ns turn-on edge into the 250u gate} 60 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3360 0 0 {name=Mh10 w=32u l=0.45u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3390 0 0 {name=l410 sig_type=std_logic lab=gtail}
+C {lab_pin.sym} 400 3360 0 1 {name=l411 sig_type=std_logic lab=tail_buffer}
+C {lab_pin.sym} 440 3330 0 0 {name=l412 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 440 3360 0 0 {name=l413 sig_type=std_logic lab=knee}
+T {fast turn-off to the hold level, own well on knee against the body effect} 480 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3360 0 0 {name=Mh11 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3390 0 0 {name=l414 sig_type=std_logic lab=gtail}
+C {lab_pin.sym} 820 3360 0 1 {name=l415 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 860 3330 0 0 {name=l416 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 860 3360 0 0 {name=l417 sig_type=std_logic lab=VST}
+T {full off once LX falls below VST by a threshold} 900 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 3360 0 0 {name=Cwlx C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260 3330 0 0 {name=l418 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 1260 3390 0 0 {name=l419 sig_type=std_logic lab=GND}
+T {LX wiring} 1320 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 3360 0 0 {name=Cwclr C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1680 3330 0 0 {name=l420 sig_type=std_logic lab=CLR}
+C {lab_pin.sym} 1680 3390 0 0 {name=l421 sig_type=std_logic lab=GND}
+T {CLR wiring} 1740 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3520 0 0 {name=Cwvst C=100f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3490 0 0 {name=l422 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 0 3550 0 0 {name=l423 sig_type=std_logic lab=GND}
+T {supply wiring} 60 3500 0 0 0.2 0.2 {}
