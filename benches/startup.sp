@@ -2,7 +2,8 @@
 .param vdd=2.5 amp=0.7 hi=1
 .param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n
 .param ipk={amp*twopi*freq*cpz/2}
-.param tstop={1m + 3/freq}
+* two cycles from the end of the ramp, the row's bound, and the transfer that ends it
+.param tstop={1m + 2.05/freq}
 .options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2 klu
 .include spice/odeph.spice
 .include benches/parts.spice
