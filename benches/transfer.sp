@@ -5,8 +5,9 @@
 .param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=5m
 .param ipk={amp*twopi*freq*cpz/2}
 .param tstop={settle + 1.15/freq}
-* trtol=1: with 2, the run at ss and 0.35 V stopped in its first transfer on a NaN iterate
-.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=1 klu
+* trtol=1 below 0.5 V: with 2, the run at ss and 0.35 V stopped in its first transfer on a NaN
+* iterate; the other amplitudes run through with 2, and 1 costs about a quarter more points
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol={amp < 0.5 ? 1 : 2} klu
 .include spice/odeph.spice
 .include benches/parts.spice
 Vrange rangesel 0 {hi}

@@ -19,4 +19,4 @@ A NaN iterate is most likely where a regenerative node snaps inside a long step 
 | rshunt 1e9, with or without the substrate pnp (on the trap and reltol 3e-4 copy) | stops at 0.19 ms instead of 35 us |
 | trtol 1 | more points (8,338 a transfer at ss and 0.35 V), and the runs that stopped with trtol 2 run through (see below) |
 
-Only a shorter step across the events helps, and it helped where we tried it. With trtol 1 instead of 2, the transfer run at ss and 0.35 V, which stopped in its first transfer, ran through both transfers (residual_pct 1.54, eff_pct 74.50), the range-change run, which had stopped at 23.9 ms with the default trtol, ran through all eight transfers, and the low-range harvest at ff reached its third closure (153.8 ms) instead of stopping at 7.5 ms. The transfer and range-change decks now use trtol 1, and `make lowrange` passes it to the harvest deck. The harvest deck keeps trtol 2 for its CI runs, which run through. The stops that remain are listed in signoff/pending as a simulator limitation.
+Only a shorter step across the events helps, and it helped where we tried it. With trtol 1 instead of 2, the transfer run at ss and 0.35 V, which stopped in its first transfer, ran through both transfers (residual_pct 1.54, eff_pct 74.50), the range-change run, which had stopped at 23.9 ms with the default trtol, ran through all eight transfers, and the low-range harvest at ff reached its third closure (153.8 ms) instead of stopping at 7.5 ms. trtol 1 costs about a quarter more points (8,300 to 8,800 a transfer at 0.35 V against about 6,900 at 0.7 V with 2), so the transfer deck takes it only below 0.5 V, where the stop was, and keeps 2 at 0.7 and 1.2 V, which run through. The range-change deck uses trtol 1, `make lowrange` passes it to the harvest deck, and the harvest deck keeps 2 for its CI runs, which run through. The stops that remain are listed in signoff/pending as a simulator limitation.
