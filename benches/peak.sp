@@ -1,13 +1,14 @@
 * ODEPH peak: capture path alone, one half cycle, closure voltage over the true peak
 .param vdd=3.0 amp=0.35 hi=1
 .param twopi=6.283185307179586 freq={10 + 90*hi} cpz=20n settle=3m
+.param edge=10u
 
 * The source starts 0.61 rad after its zero crossing with the piezo at zero, as in continuous
 * running with a late closure, and is sized so that the peak it reaches is still amp.
 .param lag=0.61
 .param ipk={amp*twopi*freq*cpz/(1 + cos(lag))}
-.param tpeak={settle + (twopi/2 - lag)/(twopi*freq)}
-.param tstop={tpeak + 0.15/freq}
+.param tzero={settle + (twopi/2 - lag)/(twopi*freq)}
+.param tstop={tzero + 0.15/freq}
 * trtol=1 tightens the step control. With the default, the step grows to a few microseconds
 * while the reference's release node or PK crawls towards its snap, and the step that crosses
 * the snap ends in NaN on every node, from which no shorter step recovers.
@@ -30,21 +31,26 @@ Rrange rangeset range 10k
 
 xdut pa pb lin lx vst 0 range capture
 
-* piezo
+* piezo, its current brought in over a 10 us edge
 Cpz pa pb {cpz}
-Bpz pb pz i=u(time - settle)*ipk*sin(twopi*freq*(time - settle) + lag)
+Bpz pb pz i=ipk*sin(twopi*freq*(time - settle) + lag)*min(1, max(0, (time - settle)/edge))
 Vsrc pz pa 0
 
-* storage
+* storage step
 Vst vst 0 pwl(0 0 0.5u {vdd})
 
-.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(xdut.pk) v(xdut.vd) v(xdut.xpeak.att) v(pset)
+* Once the source has passed its zero crossing, the unloaded piezo has peaked, so the run can
+* stop at the closure. An earlier closure runs on to tstop, past the source's zero.
+Bdone done 0 v=u(time - tzero)*u(v(xdut.zen) - 0.9*v(vst))
+
+.save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(xdut.pk) v(xdut.vd) v(xdut.xpeak.att) v(pset) v(done)
 .tran {1m/freq} {tstop} uic
 
 * settling time as a node, for the measure in the control block
 vset pset 0 {settle}
 
 .control
+stop when v(done) > 0.5
 run
 
 * comparator overdrive at the detected peak

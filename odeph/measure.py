@@ -317,11 +317,20 @@ def harvest_figures(waves, cycles=3):
 
 
 def peak_figures(waves):
-    """Closure over the true peak for the run's first transfer (the peak bench holds one half cycle)."""
-    found = transfers(waves)
-    if not found:
-        raise MeasureError("no transfer: the input switch never closed")
-    return {"capture_pct": 100 * found[0].capture, "peak_mv": 1000 * found[0].peak_v}
+    """Closure over the true peak for the run's first closure (the peak bench holds one half cycle).
+
+    The bench may stop just after ZEN rises, so the energize need not end inside the run.
+    """
+    begin = source_start(waves)
+    starts = edges(waves.time, waves.zen, waves.storage_v / 2, True)
+    starts = starts[starts >= begin]
+    if len(starts) == 0:
+        raise MeasureError("no closure: ZEN never rose after the source started")
+    closure = float(starts[0])
+    piezo = value_at(waves, waves.piezo, closure)
+    sign = 1.0 if piezo >= 0 else -1.0
+    peak = true_peak(waves, begin, closure, sign)
+    return {"capture_pct": 100 * abs(piezo) / peak, "peak_mv": 1000 * peak}
 
 
 def startup_figures(waves):

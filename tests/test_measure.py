@@ -182,6 +182,25 @@ def test_peak_figure_from_zero(tmp_path, theta):
     assert result["peak_mv"] == pytest.approx(350, abs=1.5)
 
 
+@pytest.mark.parametrize("theta", [0.5, 0.2])
+def test_peak_figure_from_a_run_stopped_at_closure(tmp_path, theta):
+    # The bench stops once ZEN is up, before the energize ends; a late closure still has its answer.
+    table, known, _ = lc.run([lc.HalfCycle(theta, 0.7, 0.02)], amp=0.35)
+    table = table[table[:, 0] < known[0]["start"] + 50e-9]
+    waves = measure.read(lc.write(tmp_path / "waves.txt", table))
+    result = measure.peak_figures(waves)
+    assert result["capture_pct"] == pytest.approx(100 * (1 + math.cos(theta)) / 2, abs=0.2)
+    assert result["peak_mv"] == pytest.approx(350, abs=1.5)
+
+
+def test_peak_figure_needs_a_closure(tmp_path):
+    table, known, _ = lc.run([lc.HalfCycle(0.5, 0.7, 0.02)], amp=0.35)
+    table = table[table[:, 0] < known[0]["start"] - 1e-6]
+    waves = measure.read(lc.write(tmp_path / "waves.txt", table))
+    with pytest.raises(MeasureError, match="no closure"):
+        measure.peak_figures(waves)
+
+
 def test_harvest_counts_and_power(tmp_path):
     halves = [lc.HalfCycle(0.3, 0.7, 0.04) for _ in range(6)]
     waves, known, (start, stop) = figures(tmp_path, halves)
