@@ -60,7 +60,7 @@ let t_pkfall = 0
 meas tran t_pkfall when v(xdut.pk)=$&vhalf fall=1 from=$&begin
 if t_pkfall > 0
   let overdrive = v(xdut.xpeak.att) - v(xdut.vd)
-  meas tran dpk find overdrive at=$&t_pkfall
+  meas tran dpk find overdrive when v(xdut.pk)=$&vhalf fall=1 from=$&begin
   let dpk_mv = dpk*1000
   print dpk_mv
 end

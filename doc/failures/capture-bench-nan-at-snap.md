@@ -26,3 +26,5 @@ No circuit change held across samples, because each one only moved the stop to a
 On the low range the same deck let 7 of 10 samples through, with capture from 97.3 to 98.6 % (`signoff sim make/long.toml peak --corner ss --schematic --samples 10 --at amp=0.35 --at hi=0 -j 2`, schematic, figures from the bench's post script on the seven runs). Samples 3, 8 and 10 stopped at 46.3 to 48.9 ms, after the true peak at 43.3 ms and before PK fell. In sample 3 the comparator output Z of odeph_peak drifted from 2.00 to 1.88 V over 6 ms, and its first output stage N1 rose from 1 mV to 0.28 V, in steps of 100 us, the print step, which is the default maximum step on that range. A 10 us maximum step let those three through but stopped samples 2, 5, 6 and 7 in the same window (46.8 to 48.3 ms, ZEN not yet risen), so 6 of 10 passed and the deck keeps the default. With trtol=0.5, copies of samples 3 and 8 ran through and sample 10 stopped at 46.3 ms. The low-range decision of odeph_peak, where N1 crawls at nanoamps for milliseconds, is still open.
 
 At tt and ff without mismatch the deck runs through on both ranges, with capture of 98.9 % (high range) and 99.4 % (low range) at tt and 99.9 % and 99.8 % at ff (`signoff sim make/long.toml peak --corner tt --schematic --samples 0 --at amp=0.35 --at hi=1,0 -j 2`, and the same at ff, schematic).
+
+With the deck stopping at the closure and the source brought in over a 10 us edge (see the note on the capture bench's cost), the whole row was run at ss (`taskset -c 0,1 signoff sim make/long.toml peak --corner ss --schematic -j 2 --at amp=0.35`, schematic, 30 samples on each range). Every high-range sample ran through, with capture from 95.35 % (sample 13) to 98.63 %. On the low range 14 of 30 samples stopped with "timestep too small" at 46.1 to 48.7 ms, in the same window between the true peak and PK's fall, so the edge and the earlier end did not help there. The message named RANGE in 8 of them and the reference's npn13G2 or VBP in the others. Eleven ran through with capture from 96.56 to 99.17 %. The other five (samples 9, 12, 22, 24 and 25) reached the closure, but the deck's overdrive measure failed, because ngspice rounds `$&t_pkfall` to seven digits and the rounded time fell after the run's last point. That measure now finds the overdrive at PK's fall directly.
