@@ -277,14 +277,31 @@ The stop is one of those listed in ``signoff/pending`` (see
 Capture under mismatch (make mc)
 --------------------------------
 
-The capture row needs 30 samples on each range at ss and 0.35 V, which CI cannot afford
-beside the other whole-harvester rows. ``make mc AMP=0.35 RANGE=hi`` ran all 30 samples
-through, with closure at 95.35 to 98.63 % of the true peak and ATT - VD at PK's fall between
--2.9 and 1.4 mV (2,853 CPU-seconds). On the low range, ``signoff sim make/long.toml peak
---corner ss --schematic --samples 10 --at amp=0.35 --at hi=0`` ran 7 of 10 samples through,
-at 97.29 to 98.63 %, and three stopped between the peak and PK's fall (see
-``doc/failures/capture-bench-nan-at-snap.md``). Nominal runs give 98.94 % (high) and 99.38 %
-(low) at tt and 99.94 % and 99.83 % at ff.
+The capture row needs 30 samples on each range at ss and 0.35 V. The capture bench now stops
+once ZEN has risen after the source's zero crossing, which cut a run from about 7,500 to
+about 5,500 time points (see ``doc/failures/capture-bench-cost.md``), but the 60 runs still
+took 113 CPU-minutes (``signoff sim make/long.toml peak --corner ss --schematic -j 2 --at
+amp=0.35``, two runs at a time, schematic). That is most of CI's budget, so ``make mc`` runs
+the row and it stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Samples through
+     - Capture, worst to best
+   * - high
+     - 30 of 30
+     - 95.35 to 98.63 %
+   * - low
+     - 16 of 30 (11 in the sweep, 5 rerun after a fix of the overdrive measure)
+     - 96.56 to 99.17 %
+
+The other 14 low-range samples stopped with "timestep too small" at 46.1 to 48.7 ms, between
+the true peak and PK's fall, where the comparator's first stage crawls at nanoamps (see
+``doc/failures/capture-bench-nan-at-snap.md`` and ``doc/failures/ngspice-osdi-failed-iterate.md``).
+Nominal runs of the earlier deck gave 98.94 % (high) and 99.38 % (low) at tt and 99.94 % and
+99.83 % at ff.
 
 Crossings
 ---------
