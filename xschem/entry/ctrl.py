@@ -22,7 +22,9 @@ for name, kind in [("PK", "in"), ("ZC", "in"), ("LX", "in"), ("BGA", "in"), ("BG
 c.mos("n", "por_b", "POR", "GND", "2u", note="2u/0.45u against a 0.45u/4u pull-up for a low threshold")
 c.mos("p", "por_b", "POR", "VST", "0.45u", "4u", note="weak pull-up")
 c.inv("por_b", "reset")
-c.nor(["ZEN", "deenergize", "reset"], "ready", note="wait step out of reset, gates PK and the below-ground flags")
+# NOR inputs are listed from VST down, so the input that moves most sits next to the output
+# and the stack nodes above it stay at VST
+c.nor(["reset", "deenergize", "ZEN"], "ready", note="wait step out of reset, gates PK and the below-ground flags")
 
 # PK drives only the armed and energize latches, through one long device each: a weak NMOS
 # arms above about 0.7 VST and a weak PMOS starts below about 0.2 VST, so a PK that rests
@@ -41,7 +43,7 @@ c.gate("energize", ("p", "reset", ("s", ("p", "armed_b", pk_start),
 c.inv("energize", "energize_b")
 # ZEN takes reset as well, because the storage step drags an inverter's output up with VST
 # before the gates have gain
-c.nor(["energize_b", "reset"], "ZEN", "1u", "1.5u", note="ZCD enable, also drives the limit resistor")
+c.nor(["reset", "energize_b"], "ZEN", "1u", "1.5u", note="ZCD enable, also drives the limit resistor")
 c.gate("zc_seen_b", ("s", "ZEN", ("p", "zc_seen", "ZC")), note="ZC has risen in this energize step")
 c.inv("zc_seen_b", "zc_seen")
 
@@ -55,14 +57,13 @@ c.gate("deenergize_b", ("s", "end_b", "por_b",
                         ("p", "deenergize", ("s", "blank_done", "zc_seen", "zc_end"))), note="de-energize latch")
 c.inv("deenergize_b", "deenergize", "1u", "2u", note="also drives the empty timeout resistor")
 
-# empty step: LX has risen in this transfer and is back under VST/2, or the timeout
+# empty step: LX has risen in this transfer and is back under VST/2, or the timeout. Empty
+# needs no latch, because SN holds LX at ground once it closes.
 c.gate("lx_seen_b", ("s", "deenergize", ("p", "lx_seen", "LX")), note="LX has risen in this transfer")
 c.inv("lx_seen_b", "lx_seen")
 c.timer("deenergize", "deenergize_b", "timeout_rc", "timeout_b", "1240u", "26u", "3 us empty timeout")
-c.gate("empty", ("p", "deenergize_b", ("s", ("p", "lx_seen_b", "LX"), "timeout_b", "empty_b")),
-       note="empty latch, set-dominant, cleared with de-energize")
-c.inv("empty", "empty_b")
-c.timer("empty", "empty_b", "end_rc", "end_b", "162u", "11.5u", "100 ns empty step")
+c.gate("empty", ("p", "deenergize_b", ("s", ("p", "lx_seen_b", "LX"), "timeout_b")), note="empty step")
+c.timer("empty", "deenergize_b", "end_rc", "end_b", "162u", "11.5u", "100 ns empty step")
 
 # phase, taken from SA and SB in the empty step, or swapped by a below-ground flag
 c.gate("phase_b", ("p", "phase_a", ("s", "empty", "SB"), ("s", "ready", "BGB"), "reset"),
@@ -78,7 +79,10 @@ c.gate("SB", ("p", "SA", ("s", "ZEN", "phase_a"), ("s", "ready", "phase_b")), "0
 # clamps, ground switch, peak detector reset
 c.nand(["phase_a", "deenergize_b"], "GA", "1u", "2u", note="GA in phase B and from de-energize on")
 c.nand(["phase_b", "deenergize_b"], "GB", "1u", "2u", note="GB in phase A and from de-energize on")
-c.nand(["deenergize", "empty_b"], "SN", "1u", "2u", note="SN off in de-energize only")
+# SN reads the empty condition itself, and end_b holds it on while de-energize falls and
+# lx_seen clears, so it cannot dip at the end step
+c.gate("SN", ("s", "end_b", "deenergize", ("p", "lx_seen_b", "LX"), "timeout_b"), "1u", "2u",
+       note="SN off in de-energize only")
 c.nand(["deenergize_b", "por_b"], "RST", "1u", "2u", note="RST from de-energize to the end, and at POR")
 
 # wire loads
