@@ -38,7 +38,7 @@ c.inv("armed_b", "armed")
 
 # energize once armed and PK is low; ends at de-energize, or at blanking without ZC (abort)
 c.gate("energize", ("p", "reset", ("s", ("p", "armed_b", pk_start),
-                                 ("p", "energize_b", "deenergize", ("s", "blank_done", "zc_seen_b")))),
+                                 ("p", "deenergize", "energize_b", ("s", "blank_done", "zc_seen_b")))),
        note="energize latch, reset first, then set")
 c.inv("energize", "energize_b")
 # ZEN takes reset as well, because the storage step drags an inverter's output up with VST
@@ -66,22 +66,22 @@ c.gate("empty", ("p", "deenergize_b", ("s", ("p", "lx_seen_b", "LX"), "timeout_b
 c.timer("empty", "deenergize_b", "end_rc", "end_b", "162u", "11.5u", "100 ns empty step")
 
 # phase, taken from SA and SB in the empty step, or swapped by a below-ground flag
-c.gate("phase_b", ("p", "phase_a", ("s", "empty", "SB"), ("s", "ready", "BGB"), "reset"),
+c.gate("phase_b", ("p", "phase_a", ("s", "empty", "SB"), ("s", "BGB", "ready"), "reset"),
        note="phase latch, POR to phase A")
-c.gate("phase_a", ("p", "phase_b", ("s", "empty", "SA"), ("s", "ready", "BGA")))
+c.gate("phase_a", ("p", "phase_b", ("s", "empty", "SA"), ("s", "BGA", "ready")))
 
 # input switches: the rising terminal in energize, the grounded one in the wait step; the
 # latch releases one output only after the other has fallen
-c.gate("SA", ("p", "SB", ("s", "ZEN", "phase_b"), ("s", "ready", "phase_a"), "reset"), "0.5u", "1.5u",
+c.gate("SA", ("p", "SB", ("s", "ZEN", "phase_b"), ("s", "phase_a", "ready"), "reset"), "0.5u", "1.5u",
        note="SA and SB latch, POR to SB")
-c.gate("SB", ("p", "SA", ("s", "ZEN", "phase_a"), ("s", "ready", "phase_b")), "0.5u", "1.5u")
+c.gate("SB", ("p", "SA", ("s", "ZEN", "phase_a"), ("s", "phase_b", "ready")), "0.5u", "1.5u")
 
 # clamps, ground switch, peak detector reset
 c.nand(["phase_a", "deenergize_b"], "GA", "1u", "2u", note="GA in phase B and from de-energize on")
 c.nand(["phase_b", "deenergize_b"], "GB", "1u", "2u", note="GB in phase A and from de-energize on")
 # SN reads the empty condition itself, and end_b holds it on while de-energize falls and
 # lx_seen clears, so it cannot dip at the end step
-c.gate("SN", ("s", "end_b", "deenergize", ("p", "lx_seen_b", "LX"), "timeout_b"), "1u", "2u",
+c.gate("SN", ("s", "deenergize", ("p", "lx_seen_b", "LX"), "timeout_b", "end_b"), "1u", "2u",
        note="SN off in de-energize only")
 c.nand(["deenergize_b", "por_b"], "RST", "1u", "2u", note="RST from de-energize to the end, and at POR")
 
