@@ -67,6 +67,13 @@ print t_zc_sn_ns
 print t_deenergize_ns
 print t_empty_ns
 
+* SN stays on through the end step of the phase A transfer
+let end_from = sn_on + 20n
+let end_to = rst_off + 100n
+meas tran sn_end_min min v(sn) from=$&end_from to=$&end_to
+let sn_end_min_v = sn_end_min
+print sn_end_min_v
+
 * abort: the third energize step ends at the blanking
 meas tran abort_on when v(zen)=$&vhalf rise=3
 meas tran abort_off when v(zen)=$&vhalf fall=3
@@ -128,7 +135,7 @@ print idle_na
 print pk_mid_rise_ua
 print pk_mid_fall_ua
 
-let seq_ok = (t_start_ns lt 50)*(zen_on gt 4u)*(abs(t_energize_us - 2.17) lt 0.1)*(t_deenergize_ns gt 350)*(t_deenergize_ns lt 420)*(t_empty_ns gt 50)*(t_empty_ns lt 200)*(t_abort_ns gt 150)*(t_abort_ns lt 500)*(abs(n_phase - 3) lt 0.5)*(abs(n_rst - 2) lt 0.5)*por_ok*(overlap_sasb_ns eq 0)*(t_bbm_ns gt 0)*end_ok
+let seq_ok = (t_start_ns lt 50)*(zen_on gt 4u)*(abs(t_energize_us - 2.17) lt 0.1)*(t_deenergize_ns gt 350)*(t_deenergize_ns lt 420)*(t_empty_ns gt 50)*(t_empty_ns lt 200)*(sn_end_min_v gt 1.9*vhalf)*(t_abort_ns gt 150)*(t_abort_ns lt 500)*(abs(n_phase - 3) lt 0.5)*(abs(n_rst - 2) lt 0.5)*por_ok*(overlap_sasb_ns eq 0)*(t_bbm_ns gt 0)*end_ok
 print seq_ok
 quit
 .endc
