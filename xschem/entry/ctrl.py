@@ -1,10 +1,11 @@
 """The sequencer's device list, written with gate macros. Usage: ctrl.py OUTPUT.dev
 
-Each step is a latch of one complex gate and an inverter. The phase toggles through two
-latches that never change together: SA and SB take the phase at energize, and the phase
-takes SA and SB in the empty step. Timers are rhigh into cmim, read by long inverters.
-POR breaks the loop of every latch, so nothing in the cell is bistable while it is asserted,
-even at a storage voltage where POR reaches only part of VST.
+Each step is a latch of one complex gate and an inverter, except the empty step, which SN
+holds once it closes. The phase toggles through two latches that never change together: SA
+and SB take the phase at energize, and the phase takes SA and SB in the empty step. Timers
+are rhigh into cmim, read by long inverters. POR breaks the loop of every latch, so nothing
+in the cell is bistable while it is asserted, even at a storage voltage where POR reaches
+only part of VST.
 """
 
 import sys
