@@ -1,11 +1,10 @@
 """The sequencer's device list, written with gate macros. Usage: ctrl.py OUTPUT.dev
 
-Each step is a latch of one complex gate and an inverter, except the empty step, which SN
-holds once it closes. The phase toggles through two latches that never change together: SA
-and SB take the phase at energize, and the phase takes SA and SB in the empty step. Timers
-are rhigh into cmim, read by long inverters. POR breaks the loop of every latch, so nothing
-in the cell is bistable while it is asserted, even at a storage voltage where POR reaches
-only part of VST.
+Each step is a latch of one complex gate and an inverter. The phase toggles through two
+latches that never change together: SA and SB take the phase at energize, and the phase
+takes SA and SB in the empty step. Timers are rhigh into cmim, read by long inverters.
+POR breaks the loop of every latch, so nothing in the cell is bistable while it is asserted,
+even at a storage voltage where POR reaches only part of VST.
 """
 
 import sys
@@ -58,13 +57,14 @@ c.gate("deenergize_b", ("s", "end_b", "por_b",
                         ("p", "deenergize", ("s", "blank_done", "zc_seen", "zc_end"))), note="de-energize latch")
 c.inv("deenergize_b", "deenergize", "1u", "2u", note="also drives the empty timeout resistor")
 
-# empty step: LX has risen in this transfer and is back under VST/2, or the timeout. Empty
-# needs no latch, because SN holds LX at ground once it closes.
+# empty step: LX has risen in this transfer and is back under VST/2, or the timeout
 c.gate("lx_seen_b", ("s", "deenergize", ("p", "lx_seen", "LX")), note="LX has risen in this transfer")
 c.inv("lx_seen_b", "lx_seen")
 c.timer("deenergize", "deenergize_b", "timeout_rc", "timeout_b", "1240u", "26u", "3 us empty timeout")
-c.gate("empty", ("p", "deenergize_b", ("s", ("p", "lx_seen_b", "LX"), "timeout_b")), note="empty step")
-c.timer("empty", "deenergize_b", "end_rc", "end_b", "162u", "11.5u", "100 ns empty step")
+c.gate("empty", ("p", "deenergize_b", ("s", ("p", "lx_seen_b", "LX"), "timeout_b", "empty_b")),
+       note="empty latch, set-dominant, cleared with de-energize")
+c.inv("empty", "empty_b")
+c.timer("empty", "empty_b", "end_rc", "end_b", "162u", "11.5u", "100 ns empty step")
 
 # phase, taken from SA and SB in the empty step, or swapped by a below-ground flag
 c.gate("phase_b", ("p", "phase_a", ("s", "empty", "SB"), ("s", "BGB", "ready"), "reset"),
@@ -80,10 +80,10 @@ c.gate("SB", ("p", "SA", ("s", "ZEN", "phase_a"), ("s", "phase_b", "ready")), "0
 # clamps, ground switch, peak detector reset
 c.nand(["phase_a", "deenergize_b"], "GA", "1u", "2u", note="GA in phase B and from de-energize on")
 c.nand(["phase_b", "deenergize_b"], "GB", "1u", "2u", note="GB in phase A and from de-energize on")
-# SN reads the empty condition itself, and end_b holds it on while de-energize falls and
-# lx_seen clears, so it cannot dip at the end step
-c.gate("SN", ("s", "deenergize", ("p", "lx_seen_b", "LX"), "timeout_b", "end_b"), "1u", "2u",
-       note="SN off in de-energize only")
+# SN is the OR of deenergize_b and empty, because empty only falls after deenergize_b has
+# risen, so it cannot dip at the end step
+c.nor(["deenergize_b", "empty"], "sn_b", note="SN off in de-energize only")
+c.inv("sn_b", "SN", "1u", "2u")
 c.nand(["deenergize_b", "por_b"], "RST", "1u", "2u", note="RST from de-energize to the end, and at POR")
 
 # wire loads
