@@ -23,7 +23,7 @@ c.mos("n", "por_b", "POR", "GND", "2u", note="2u/0.45u against a 0.45u/4u pull-u
 c.mos("p", "por_b", "POR", "VST", "0.45u", "4u", note="weak pull-up")
 c.inv("por_b", "reset")
 # NOR inputs are listed from VST down, so the input that moves most sits next to the output
-# and the stack nodes above it stay at VST
+# and the stack nodes above it mostly stay at VST
 c.nor(["reset", "deenergize", "ZEN"], "ready", note="wait step out of reset, gates PK and the below-ground flags")
 
 # PK drives only the armed and energize latches, through one long device each: a weak NMOS
