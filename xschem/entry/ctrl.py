@@ -22,7 +22,9 @@ for name, kind in [("PK", "in"), ("ZC", "in"), ("LX", "in"), ("BGA", "in"), ("BG
 c.mos("n", "por_b", "POR", "GND", "2u", note="2u/0.45u against a 0.45u/4u pull-up for a low threshold")
 c.mos("p", "por_b", "POR", "VST", "0.45u", "4u", note="weak pull-up")
 c.inv("por_b", "reset")
-c.nor(["ZEN", "deenergize", "reset"], "ready", note="wait step out of reset, gates PK and the below-ground flags")
+# NOR inputs are listed from VST down, so the input that moves most sits next to the output
+# and the stack nodes above it mostly stay at VST
+c.nor(["reset", "deenergize", "ZEN"], "ready", note="wait step out of reset, gates PK and the below-ground flags")
 
 # PK drives only the armed and energize latches, through one long device each: a weak NMOS
 # arms above about 0.7 VST and a weak PMOS starts below about 0.2 VST, so a PK that rests
@@ -36,12 +38,12 @@ c.inv("armed_b", "armed")
 
 # energize once armed and PK is low; ends at de-energize, or at blanking without ZC (abort)
 c.gate("energize", ("p", "reset", ("s", ("p", "armed_b", pk_start),
-                                 ("p", "energize_b", "deenergize", ("s", "blank_done", "zc_seen_b")))),
+                                 ("p", "deenergize", "energize_b", ("s", "blank_done", "zc_seen_b")))),
        note="energize latch, reset first, then set")
 c.inv("energize", "energize_b")
 # ZEN takes reset as well, because the storage step drags an inverter's output up with VST
 # before the gates have gain
-c.nor(["energize_b", "reset"], "ZEN", "1u", "1.5u", note="ZCD enable, also drives the limit resistor")
+c.nor(["reset", "energize_b"], "ZEN", "1u", "1.5u", note="ZCD enable, also drives the limit resistor")
 c.gate("zc_seen_b", ("s", "ZEN", ("p", "zc_seen", "ZC")), note="ZC has risen in this energize step")
 c.inv("zc_seen_b", "zc_seen")
 
@@ -65,20 +67,23 @@ c.inv("empty", "empty_b")
 c.timer("empty", "empty_b", "end_rc", "end_b", "162u", "11.5u", "100 ns empty step")
 
 # phase, taken from SA and SB in the empty step, or swapped by a below-ground flag
-c.gate("phase_b", ("p", "phase_a", ("s", "empty", "SB"), ("s", "ready", "BGB"), "reset"),
+c.gate("phase_b", ("p", "phase_a", ("s", "empty", "SB"), ("s", "BGB", "ready"), "reset"),
        note="phase latch, POR to phase A")
-c.gate("phase_a", ("p", "phase_b", ("s", "empty", "SA"), ("s", "ready", "BGA")))
+c.gate("phase_a", ("p", "phase_b", ("s", "empty", "SA"), ("s", "BGA", "ready")))
 
 # input switches: the rising terminal in energize, the grounded one in the wait step; the
 # latch releases one output only after the other has fallen
-c.gate("SA", ("p", "SB", ("s", "ZEN", "phase_b"), ("s", "ready", "phase_a"), "reset"), "0.5u", "1.5u",
+c.gate("SA", ("p", "SB", ("s", "ZEN", "phase_b"), ("s", "phase_a", "ready"), "reset"), "0.5u", "1.5u",
        note="SA and SB latch, POR to SB")
-c.gate("SB", ("p", "SA", ("s", "ZEN", "phase_a"), ("s", "ready", "phase_b")), "0.5u", "1.5u")
+c.gate("SB", ("p", "SA", ("s", "ZEN", "phase_a"), ("s", "phase_b", "ready")), "0.5u", "1.5u")
 
 # clamps, ground switch, peak detector reset
 c.nand(["phase_a", "deenergize_b"], "GA", "1u", "2u", note="GA in phase B and from de-energize on")
 c.nand(["phase_b", "deenergize_b"], "GB", "1u", "2u", note="GB in phase A and from de-energize on")
-c.nand(["deenergize", "empty_b"], "SN", "1u", "2u", note="SN off in de-energize only")
+# SN is the OR of deenergize_b and empty, because empty only falls after deenergize_b has
+# risen, so it cannot dip at the end step
+c.nor(["deenergize_b", "empty"], "sn_b", note="SN off in de-energize only")
+c.inv("sn_b", "SN", "1u", "2u")
 c.nand(["deenergize_b", "por_b"], "RST", "1u", "2u", note="RST from de-energize to the end, and at POR")
 
 # wire loads
