@@ -122,7 +122,8 @@ is recorded rather than held by a row is a make target, and its last result is i
        slowest charging current.
      - ``att_leak`` row of the project's configuration (``attleak`` bench at fast, 0.99 pA,
        see ``doc/runs.rst``). ``make lowrange`` (harvest at 1.2 V, fast, 70 C, low range)
-       stopped before its first transfer and stands in ``signoff/pending``.
+       captured both polarities at 99.88 % and then stopped at its third closure, a stop
+       listed in ``signoff/pending``.
    * - DR-15
      - medium
      - A peak bench that starts from zero at a source zero crossing reads high. In
@@ -185,7 +186,10 @@ is recorded rather than held by a row is a make target, and its last result is i
      - A replica-referenced trip on a tail segment, turning off between 0 and 1.5 mA
        forward at every corner and sample, with the body diode's tail energy printed.
      - ``diode_turn_off`` row (``diode`` bench, tt, ss and ff, 10 samples), ``reverse`` and
-       ``reverse_mismatch`` rows
+       ``reverse_mismatch`` rows. After the turn-off the tail's gate rests at a hold level one
+       threshold below VST, so the last current flows through the channel and not the body
+       diode, held by the ``lx_overshoot`` row (``diode`` bench, tt, ss and ff, 0.35 to
+       1.2 V)
    * - DR-22
      - medium
      - LIN dipped to -297 mV for about 20 ns at each SB-to-SA handover, LX stayed above
@@ -193,8 +197,8 @@ is recorded rather than held by a row is a make target, and its last result is i
        transfers at 35 to 80 % of the peak that lost energy, with LX at -108 mV.
      - SA and SB wait for each other's gate and fall slowly, with 3 pF on LIN. The node
        range is held within -50 mV and VST + 0.3 V apart from edges of a few nanoseconds.
-     - ``lin_handover`` row (``energize`` bench); ``make noderange`` and ``make
-       rangechange`` (recorded in ``doc/runs.rst``)
+     - ``lin_handover`` and ``lx_overshoot`` rows (``energize`` and ``diode`` benches);
+       ``make noderange`` and ``make rangechange`` (recorded in ``doc/runs.rst``)
    * - DR-23
      - medium
      - The fast-corner harvest stopped at 9.34 ms, a transfer took about 6,600 time points,
@@ -204,8 +208,11 @@ is recorded rather than held by a row is a make target, and its last result is i
        run, and benches that hold only the blocks that set their figure (the capture
        bench holds the reference, the peak detector and the path to SA's gate).
      - ``make tolerance`` (recorded in ``doc/runs.rst``). The whole-harvester rows run in CI
-       with no cap below their need. The capture row's 60 runs do not fit CI's time beside
-       them, so ``make mc`` runs them and the row stands in ``signoff/pending``
+       with no cap below their need, the transfer bench with trtol 1 below 0.5 V. The
+       capture row's 60 runs do not fit CI's time beside them, so ``make mc`` runs them and
+       the row stands in ``signoff/pending``, with CI's time. The stops that remain come
+       from ngspice restarting its OSDI devices from a failed iterate (see
+       ``doc/failures/ngspice-osdi-failed-iterate.md``)
    * - DR-24
      - low
      - The follower's loop-gain bench needed nodesets fitted to tt and ss, and had no
