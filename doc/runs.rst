@@ -213,13 +213,15 @@ time that any of them spends below -50 mV or above VST + 0.3 V (``out_ns``). The
      - -1815
    * - LX
      - -0.4
-     - 868
+     - 866
 
 No pad goes below -17 mV. LIN dips to -66 mV at the handover from SB to SA for under 1.5 ns
-(``lin_handover`` row), and LX rides the output PMOS's body diode after the tail's turn-off,
-so the longest excursion is 7.8 ns. That is more than the few nanoseconds allowed, and longer
-at fast (about 14 ns in the diode bench at 0.35 V, 20 to 26 ns at fast and 2.5 V), so the
-node range stands in ``signoff/pending``.
+(``lin_handover`` row). LX peaks 866 mV over VST as it flies up, before the pass device is
+fully on, and the longest excursion of any node is 2.2 ns (schematic, run on the present
+cells). The output diode's tail now rests at a hold level after its turn-off instead of
+riding the body diode, which took 7.8 ns here before. The diode bench holds LX's time over
+VST + 0.3 V in the ``lx_overshoot`` row at every corner and amplitude, and it stays under
+3.6 ns at the crossings.
 
 Pause and resume (DR-9)
 -----------------------
@@ -336,15 +338,20 @@ crossing, mismatch rows with their samples.
      - 97.6
      - 98.2
    * - diode (reverse_mismatch, worst of 10, %)
-     - 0.55
-     - 0.45
-     - 166.6, 3 samples out
-     - 0.51
+     - 0.67
+     - 0.50
+     - 0.96
+     - 0.52
    * - diode (turn-off current, mA)
-     - 0.10 to 0.20
-     - 0.57 to 0.74
-     - no turn-off in 3 samples
-     - 0.58 to 0.71
+     - 0.04 to 0.14
+     - 0.53 to 0.70
+     - 0.22 to 0.34
+     - 0.53 to 0.71
+   * - diode (LX over VST + 0.3 V, worst of 0.35, 0.7 and 1.2 V, ns)
+     - 2.55
+     - 3.54
+     - 2.29
+     - 3.07
    * - energize (break, handover, SN off, gate energy)
      - 2.90 ns, 1.41 ns, 0.94 ns, 61.9 pJ
      - 2.59 ns, 0.51 ns, 0.89 ns, 69.7 pJ
@@ -353,11 +360,14 @@ crossing, mismatch rows with their samples.
    * - sequence (phase changes)
      - 3
      - 3
-     - a step measure failed, no value
+     - no value, the abort's ZEN fall is missing
      - 3
 
-Two crossings fail at ff with worst-case passives. The output diode turns off too late or not
-at all in 3 of 10 samples, which lets up to 166 % of the forward charge flow back, and the
-sequence bench fails one of its own step measures. Both stand in ``signoff/pending``. The
-waveforms of the failing ff_wcs runs were overwritten by the ss_bcs runs of the same benches,
-so the cause is not traced yet.
+The diode and sequence rows were run again on the present cells (``signoff sim
+make/crossings.toml sequence diode --corner CROSSING --schematic -j 4`` for each crossing);
+the other lines come from the earlier run, on the same reference, peak detector, switch and
+current-peak detector. With the tail's hold level the output diode now meets its rows at
+every crossing. One crossing still fails. At ff with worst-case passives the sequence bench's
+abort step, the third energize without a ZC, starts at 13.05 us but ZEN has not fallen by
+the end of the run at 14.5 us, so the abort time and the bench's step check have no value.
+It stands in ``signoff/pending``.
