@@ -30,8 +30,8 @@ is recorded rather than held by a row is a make target, and its last result is i
      - The raised turn-off trip hands the tail to the body diode, which lifts LX above VST
        again. The comparator then turned the PMOS on a second time, and the late second
        turn-off let 6.6 to 12 % of the charge flow back at 0.35 V.
-     - One turn-on per transfer, latched at the first turn-off decision and cleared in the
-       next energize.
+     - One turn-on per transfer, latched at the first turn-off decision and cleared once LX
+       has fallen back (or by the next energize).
      - ``reverse`` row (``diode`` bench, every corner, 0.35, 0.7 and 1.2 V)
    * - DR-3
      - high
