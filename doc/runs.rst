@@ -172,14 +172,12 @@ The solver options tried on the same bench are in the design-failure note "Whole
 stops that no shorter step recovers". The trapezoidal method took 26 % fewer points but
 stopped at ff, so the decks keep gear.
 
-A transfer therefore still takes about 6,800 time points, a transfer run about 4.5
-CPU-minutes and a three-cycle harvest about 11 (``make sim`` at tt took 662 CPU-seconds,
-against an aim of 5 minutes). Two CI runs of the same configurations took 133 CPU-minutes
-(22.7 minutes on 8 cores, ``signoff/odeph.toml`` alone) and 154 CPU-minutes (26.7 minutes, all
-three configurations), against a budget of 150, with the capture row's 60 runs left to
-``make mc``. About 15 of those CPU-minutes repeat the tt harvest and transfer runs, because
-eff and pnet name vdd = 3.0 while function and residual take the same supply by default, and
-signoff runs each set apart. This stands in ``signoff/pending``.
+A transfer therefore still takes about 6,800 time points at 0.7 V and about 8,300 at 0.35 V,
+where the transfer deck runs with trtol 1. CI on a clean clone of 22c6a50 took 36.1 minutes on
+8 cores and 232.2 CPU-minutes of user time, against a budget of 150, without the capture row.
+With eight runs at once a harvest run took 16 to 19 minutes and a transfer run 9 to 12, so
+the caps of those benches are now 40 and 30 minutes; the run before, on 2a5200f, failed when
+all six harvest runs passed the earlier 20-minute cap.
 
 The pair was made again at 0.35 V on the present cells with ``make tolerance CORNER=tt``
 (transfer bench with 3 ms of rest before the source, as it was then). The signed-off options

@@ -30,11 +30,11 @@ figure is the extraction efficiency at a 0.7 V piezo peak.
 
 ## Results
 
-Every figure below comes from the schematic, because no layout is drawn yet. The figures were
-made with `signoff sim CONFIG BENCH --corner C --schematic` on the circuits as committed, one
-run per bench and corner (CONFIG is `make/long.toml` for the whole-harvester benches and
-`signoff/odeph.toml` for the others). CI's `signoff run signoff/odeph.toml` runs the same
-decks again and judges every row except capture, whose 60 runs are `make mc`. A row marked
+Every figure below comes from the schematic, because no layout is drawn yet. The figures of
+the rows that CI judges come from CI's `signoff run signoff/odeph.toml` on a clean clone of the
+circuits as committed; capture comes from `make mc` (`signoff sim make/long.toml peak --corner
+ss --schematic`), whose 60 runs CI cannot afford, and the nominal capture figures from earlier
+`signoff sim` runs of the capture bench. A row marked
 pending stands in `signoff/pending` with its reason. Corners are tt (3.0 V, 27 C), ss (2.5 V,
 0 C) and ff (3.3 V, 70 C), and the eff and pnet rows run at 3.0 V at every corner.
 
@@ -42,12 +42,12 @@ pending stands in `signoff/pending` with its reason. Corners are tt (3.0 V, 27 C
 | --- | --- | --- | --- | --- | --- | --- |
 | function_typ | at least 3 transfers of each polarity, 0.7 V, tt | 3 | | | harvest | met |
 | function | the same at every corner | 3 | 3 | 3 | harvest | met |
-| pnet | at least 150 nW, 0.7 V, 100 Hz | 725 nW | 688 nW | 637 nW | harvest | met |
+| pnet | at least 150 nW, 0.7 V, 100 Hz | 725 nW | 687 nW | 638 nW | harvest | met |
 | eff | at least 50 %, 0.7 V | 82.4 % | 82.8 % | 80.8 % | transfer | met |
-| residual | at most 10 %, 0.35, 0.7 and 1.2 V, worst | 2.17 % | 1.70 % at 0.7 and 1.2 V; the 0.35 V run stops at 10.5 ms | 2.80 % | transfer | pending (ss, 0.35 V) |
+| residual | at most 10 %, 0.35, 0.7 and 1.2 V, worst | 2.17 % | 1.70 % | 2.80 % | transfer | met |
 | iq | at most 30 nA, tt, both ranges | 14.6 nA (high), 13.5 nA (low) | | | quiescent | met |
-| capture | at least 90 %, 0.35 V, ss, 30 samples, both ranges | 98.9 % (high), 99.4 % (low), nominal | 95.4 % worst of 30 (high); 97.3 % worst of the 7 of 10 low-range samples that ran through | 99.9 % (high), 99.8 % (low), nominal | peak (`make mc`) | pending (not in CI; low range) |
-| reverse | at most 2 %, 0.35, 0.7 and 1.2 V, worst | 0.70 % | 0.51 % | 0.73 % | diode | met |
+| capture | at least 90 %, 0.35 V, ss, 30 samples, both ranges | 98.9 % (high), 99.4 % (low), nominal | 95.4 % worst of 30 (high); 96.6 % worst of the 16 of 30 low-range samples that reached the closure | 99.9 % (high), 99.8 % (low), nominal | peak (`make mc`) | pending (not in CI; low range) |
+| reverse | at most 2 %, 0.35, 0.7 and 1.2 V, worst | 0.77 % | 0.63 % | 0.81 % | diode | met |
 | startup | at most 2 cycles, ss | | 0.45 cycle | | startup | met |
 | ref_startup | at most 5 ms | 0 ms | 0 ms | 0 ms | refstart | met |
 | delay_stability | at least 60 deg, both ranges | 88.0 deg | 88.3 deg | 87.6 deg | delay | met |
@@ -59,8 +59,9 @@ The project's own rows hold the design-review fixes (see `doc/design_review.rst`
 
 | Row | Limit | tt | ss | ff | Bench |
 | --- | --- | --- | --- | --- | --- |
-| reverse_mismatch | at most 2 %, 0.35 V, 10 samples | | 0.55 % | 0.73 % | diode |
-| diode_turn_off | 0 to 1.5 mA, 0.35 V, 10 samples | 0.21 to 0.35 mA | 0.10 to 0.20 mA | 0.53 to 0.74 mA | diode |
+| reverse_mismatch | at most 2 %, 0.35 V, 10 samples | | 0.67 % | 0.82 % | diode |
+| diode_turn_off | 0 to 1.5 mA, 0.35 V, 10 samples | 0.17 to 0.32 mA | 0.04 to 0.14 mA | 0.50 to 0.71 mA | diode |
+| lx_overshoot | at most 5 ns above VST + 0.3 V, 0.35, 0.7 and 1.2 V | 2.43 ns | 2.55 ns | 2.74 ns | diode |
 | att_leak | at most 7 pA, low range, 1.2 V | | | 0.99 pA | attleak |
 | phase_toggle | exactly 3 | 3 | | | sequence |
 | sa_sb_break | at least 0.5 ns | 1.63 ns | 2.90 ns | 1.29 ns | energize |
@@ -70,19 +71,21 @@ The project's own rows hold the design-review fixes (see `doc/design_review.rst`
 | energize_timeout | at least 5 us | 5.46 us | | | timeout |
 | energize_timeout_fast | at least 3 us | | | 3.38 us | timeout |
 | pk_rest | no PK edge at rest, both ranges | 0 | 0 | 0 | pkrest |
-| pk_edge_energy_rise | at most 5 pJ, both ranges, worse | 2.37 pJ | 1.03 pJ | 4.12 pJ | pkedge |
-| pk_edge_energy_fall | at most 5 pJ, both ranges, worse | 1.76 pJ | 0.99 pJ | 2.77 pJ | pkedge |
-| pk_armed_current | at most 5 nA over rest, worse range | 1.47 nA | 1.00 nA | 2.53 nA | pkedge |
+| pk_edge_energy_rise | at most 5 pJ, both ranges, worse | 2.38 pJ | 1.03 pJ | 4.14 pJ | pkedge |
+| pk_edge_energy_fall | at most 5 pJ, both ranges, worse | 1.76 pJ | 1.00 pJ | 2.78 pJ | pkedge |
+| pk_armed_current | at most 5 nA over rest, worse range | 1.47 nA | 1.00 nA | 2.54 nA | pkedge |
 | pk_rise_time, pk_fall_time | at most 50 ns, high range | 11.7, 11.1 ns | 11.9, 14.7 ns | 12.8, 10.5 ns | pkedge |
 | att_baseline | within 20 mV after 20 transfers, 1.2 V | | 1.26 mV | | baseline |
-| arming_mismatch | at least 90 %, 0.35 V, 10 samples, both ranges | | | 94.6 % worst | peakdet |
-| hysteresis_mismatch | at least 0.5 mV, every one of 20 samples | 2.00 mV least | 2.10 mV least | 1.77 mV least | hyst |
-| hysteresis_spread | sigma over mean at most 0.25, 20 samples | 0.102 | 0.102 | 0.106 | hyst |
+| arming_mismatch | at least 90 %, 0.35 V, 10 samples, both ranges | | | 98.3 % worst | peakdet |
+| hysteresis_mismatch | at least 0.5 mV, every one of 20 samples | 2.00 mV least | 2.10 mV least | 1.97 mV least | hyst |
+| hysteresis_spread | sigma over mean at most 0.25, 20 samples | 0.102 | 0.102 | 0.063 | hyst |
 
 CI judges the hysteresis rows at ff alone, where the spread is largest; the tt and ss figures
-are recorded runs. The transfer bench takes about 6,800 time points a transfer, so a transfer
-run costs about 4.5 CPU-minutes and a three-cycle harvest about 11. Solver tolerances and
-what was tried to cut this are in `doc/runs.rst`.
+are recorded runs. The transfer bench takes about 6,800 time points a transfer at 0.7 V and
+about 8,300 at 0.35 V, where it runs with a tighter step control, so a transfer run costs 6 to
+9 CPU-minutes and a three-cycle harvest about 11 to 18 with eight runs at once. CI's last run
+took 36 minutes and 232 CPU-minutes, over its budget of 150 (see `signoff/pending`). Solver
+tolerances and what was tried to cut this are in `doc/runs.rst`.
 
 ## Getting started
 
