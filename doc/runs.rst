@@ -179,7 +179,7 @@ With eight runs at once a harvest run took 16 to 19 minutes and a transfer run 9
 the caps of those benches are now 40 and 30 minutes; the run before, on 2a5200f, failed when
 all six harvest runs passed the earlier 20-minute cap.
 
-The pair was made again at 0.35 V on the present cells with ``make tolerance CORNER=tt``
+The pair was made again at 0.35 V, on the cells of an earlier commit and with trtol 2, with ``make tolerance CORNER=tt``
 (transfer bench with 3 ms of rest before the source, as it was then). The signed-off options
 gave eff_pct 66.872 and residual_pct 2.1670 in 6,737 points a transfer, and the tightened
 ones 66.864 and 2.1669 in 17,346, so the figures move by 0.008 and 0.0001 points. At 0.7 V the
