@@ -196,17 +196,21 @@ def delivered(waves, stop):
     return integral(waves.time, np.maximum(waves.inductor, 0) * waves.storage_v, stop, until)
 
 
+def closures(waves):
+    """Times at which ZEN rises through VST/2 once the source runs (an earlier energize is not a closure)."""
+    starts = edges(waves.time, waves.zen, waves.storage_v / 2, True)
+    return starts[starts >= source_start(waves)]
+
+
 def transfers(waves, quiescent=None):
     """Every transfer of the vibration, in order (an energize before the source starts is not one).
 
     Energies over whole half cycles need the no-vibration quiescent power, which is added back.
     Without it (runs with no quiet start) a transfer carries no energy.
     """
-    threshold = waves.storage_v / 2
-    starts = edges(waves.time, waves.zen, threshold, True)
-    stops = edges(waves.time, waves.zen, threshold, False)
+    stops = edges(waves.time, waves.zen, waves.storage_v / 2, False)
     found, after, half_start = [], waves.time[0], None
-    for start in starts[starts >= source_start(waves)]:
+    for start in closures(waves):
         later = stops[stops > start]
         if len(later) == 0:
             raise MeasureError(f"energize from {start * 1e3:.4f} ms never ends")
@@ -321,12 +325,11 @@ def peak_figures(waves):
 
     The bench may stop just after ZEN rises, so the energize need not end inside the run.
     """
-    begin = source_start(waves)
-    starts = edges(waves.time, waves.zen, waves.storage_v / 2, True)
-    starts = starts[starts >= begin]
+    starts = closures(waves)
     if len(starts) == 0:
         raise MeasureError("no closure: ZEN never rose after the source started")
     closure = float(starts[0])
+    begin = source_start(waves)
     piezo = value_at(waves, waves.piezo, closure)
     sign = 1.0 if piezo >= 0 else -1.0
     peak = true_peak(waves, begin, closure, sign)
