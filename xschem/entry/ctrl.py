@@ -48,7 +48,10 @@ c.gate("zc_seen_b", ("s", "ZEN", ("p", "zc_seen", "ZC")), note="ZC has risen in 
 c.inv("zc_seen_b", "zc_seen")
 
 # blanking and energize timeout
-c.timer("energize", "energize_b", "blank_rc", "blank_done", "245u", "18u", "300 ns ZC blanking", falling=True)
+# The blanking timer is cleared from ZEN, not from energize. Its own abort pulls energize down
+# first, and at fast with worst-case passives a clear on energize reset the timer before the
+# latch had flipped, which held energize, blank_rc and blank_done mid-rail.
+c.timer("ZEN", "energize_b", "blank_rc", "blank_done", "245u", "18u", "300 ns ZC blanking", falling=True)
 c.timer("ZEN", "energize_b", "limit_rc", "limit_b", "1250u", "36u", "energize timeout, at least 3 us at ff")
 c.nand(["ZC", "limit_b"], "zc_end", note="ZC low, or the timeout")
 
