@@ -358,14 +358,46 @@ crossing, mismatch rows with their samples.
    * - sequence (phase changes)
      - 3
      - 3
-     - no value, the abort's ZEN fall is missing
+     - 3
      - 3
 
 The diode and sequence rows were run again on the present cells (``signoff sim
 make/crossings.toml sequence diode --corner CROSSING --schematic -j 4`` for each crossing);
 the other lines come from the earlier run, on the same reference, peak detector, switch and
 current-peak detector. With the tail's hold level the output diode now meets its rows at
-every crossing. One crossing still fails. At ff with worst-case passives the sequence bench's
-abort step, the third energize without a ZC, starts at 13.05 us but ZEN has not fallen by
-the end of the run at 14.5 us, so the abort time and the bench's step check have no value.
-It stands in ``signoff/pending``.
+every crossing.
+
+At ff with worst-case passives the sequence bench's abort step, the third energize without a
+ZC, used to hang. The blanking timer was cleared from energize, and energize is the node
+that the abort pulls down, so the clear came on while the latch was still deciding and held
+energize near 2.6 V with blank_rc near 1.6 V (design-failure note "Abort held mid-rail at
+fast with worst-case passives"). The timer is now cleared from ZEN. The sequence bench then
+gives 3 phase changes and seq_ok 1 at every corner and crossing, with these abort steps
+(``signoff sim signoff/odeph.toml sequence --corner tt,ss,ff --schematic -j 1`` and
+``signoff sim make/crossings.toml sequence --corner ff_wcs,ff_low,ss_bcs --schematic``,
+schematic, on 9513c89):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - ff_low
+     - ff_wcs
+     - ss_bcs
+   * - t_abort_ns
+     - 336.4
+     - 487.1
+     - 211.7
+     - 216.5
+     - 409.9
+     - 252.8
+   * - t_start_ns
+     - 17.6
+     - 19.7
+     - 18.1
+     - 21.3
+     - 18.1
+     - 19.7
