@@ -212,7 +212,7 @@ is recorded rather than held by a row is a make target, and its last result is i
        capture row's 60 runs do not fit CI's time beside them, so ``make mc`` runs them and
        the row stands in ``signoff/pending``, with CI's time. The stops that remain come
        from ngspice restarting its OSDI devices from a failed iterate (see
-       ``doc/failures/ngspice-osdi-failed-iterate.md``)
+       the design-failure note "Whole-harvester stops that no shorter step recovers")
    * - DR-24
      - low
      - The follower's loop-gain bench needed nodesets fitted to tt and ss, and had no

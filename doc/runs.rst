@@ -91,7 +91,7 @@ The least sample, 1.77 mV at fast, is about twenty times the estimated input noi
 ``hysteresis_mismatch`` and ``hysteresis_spread`` hold the least sample above 0.5 mV and
 sigma over mean under 0.25. The rising trip sits at 3.07 mV at tt and the falling trip at
 0.64 mV, so the follower's own offset at rest stays below the rising trip (see
-``doc/failures/peak-rest-arming-mismatch.md``).
+the design-failure note "Comparator armed at rest in one mismatch sample").
 
 odeph_peak at the crossings
 ---------------------------
@@ -266,20 +266,20 @@ Low range at 1.2 V, fast and hot (DR-14)
 
 ``make lowrange`` runs the harvest bench at ff (3.3 V, 70 C) on the low range at 1.2 V. With
 the harvest deck's trtol=2 it stopped at 7.52 ms, before the first transfer (see
-``doc/failures/harvester-lowrange-stop-ff.md``). With trtol=1, which the target now passes,
+the design-failure note "Low-range harvest stopped at fast, 1.2 V"). With trtol=1, which the target now passes,
 it made one transfer of each polarity, at 53.9 ms and 103.9 ms, each closing at 99.88 % of
 the true peak with 2.34 % left, and then stopped with "timestep too small" at 153.8 ms, at
 the third closure (8 CPU-minutes, schematic, figures from the measure's transfer finder on
 the waveforms written up to the stop). Capture of both polarities at fast and hot is shown.
 The stop is one of those listed in ``signoff/pending`` (see
-``doc/failures/ngspice-osdi-failed-iterate.md``).
+the design-failure note "Whole-harvester stops that no shorter step recovers").
 
 Capture under mismatch (make mc)
 --------------------------------
 
 The capture row needs 30 samples on each range at ss and 0.35 V. The capture bench now stops
 once ZEN has risen after the source's zero crossing, which cut a run from about 7,500 to
-about 5,500 time points (see ``doc/failures/capture-bench-cost.md``), but the 60 runs still
+about 5,500 time points (see the design-failure note "Capture bench too slow for CI"), but the 60 runs still
 took 113 CPU-minutes (``signoff sim make/long.toml peak --corner ss --schematic -j 2 --at
 amp=0.35``, two runs at a time, schematic). That is most of CI's budget, so ``make mc`` runs
 the row and it stands in ``signoff/pending``.
@@ -299,7 +299,7 @@ the row and it stands in ``signoff/pending``.
 
 The other 14 low-range samples stopped with "timestep too small" at 46.1 to 48.7 ms, between
 the true peak and PK's fall, where the comparator's first stage crawls at nanoamps (see
-``doc/failures/capture-bench-nan-at-snap.md`` and ``doc/failures/ngspice-osdi-failed-iterate.md``).
+the design-failure notes "Capture bench stopped in NaN where a slow node snaps" and "Whole-harvester stops that no shorter step recovers").
 Nominal runs of the earlier deck gave 98.94 % (high) and 99.38 % (low) at tt and 99.94 % and
 99.83 % at ff.
 
