@@ -40,11 +40,20 @@ Vsrc pz pa 0
 Vst vst 0 pwl(0 0 0.5u {vdd})
 
 * Once the source has passed its zero crossing, the unloaded piezo has peaked, so the run can
-* stop at the closure. An earlier closure runs on to tstop, past the source's zero.
-Bdone done 0 v=u(time - tzero)*u(v(xdut.zen) - 0.9*v(vst))
+* stop at the closure. An earlier closure runs on to tstop, past the source's zero. The measure
+* takes the closure where ZEN passes VST/2, so the run stops soon after, at 0.6 VST.
+Bdone done 0 v=u(time - tzero)*u(v(xdut.zen) - 0.6*v(vst))
+
+* Step guard for the peak decision. On the low range N1 of the detector's first output stage
+* creeps up for milliseconds after the true peak and then snaps, and a step that spans the snap
+* ends in NaN. The guard capacitor follows an exponential of N1 from the source's zero on, so
+* its truncation error keeps each step to about 7 mV of N1. It only reads N1.
+Bguard guard 0 v=1 + (exp(min(v(xdut.xpeak.n1), 1.5)/0.05) - 1)*0.5*(1 + tanh((time - tzero)/0.1m))
+Cguard guard 0 1p ic=1
 
 .save v(pa) v(pb) i(vsrc) v(vst) i(vst) v(xdut.zen) v(xdut.pk) v(xdut.vd) v(xdut.xpeak.att) v(pset) v(done)
-.tran {1m/freq} {tstop} uic
+* The high range takes steps of up to 50 us where nothing switches, the low range keeps 100 us
+.tran {1m/freq} {tstop} 0 {(1 + 4*hi)*1m/freq} uic
 
 * settling time as a node, for the measure in the control block
 vset pset 0 {settle}

@@ -26,3 +26,19 @@ That is still three times the budget, and nothing else we tried cut the cost. Ea
 | operating point with the storage at VDD, no uic (tt) | the operating point failed (gmin and source stepping) |
 
 The points are not set by the source's edge either. A 10 us edge now brings the source current in without a step, and the points around the source start stayed at about 50. What is left is the reference's start-up and POR release, PK's two edges and the closure, which are properties of odeph_ref, odeph_peak and odeph_ctrl rather than of the deck. The whole row at ss (`taskset -c 0,1 signoff sim make/long.toml peak --corner ss --schematic -j 2 --at amp=0.35`, schematic, 60 runs) took 113 CPU-minutes, about 115 s a run with two running at once on two cores, against 80 s for one alone. The capture bench therefore stays in the long-run configuration, and make mc runs it.
+
+## Second round at ss
+
+A later count on the high range at ss (sample 1, 5,600 points, about 108 CPU-seconds alone on one core) put about two thirds of the cost before the source starts. A copy run to 1.3 ms took 3,355 points and 75 s. The storage step alone takes 1,440 points in its first microsecond, nearly all while S5 and P5 of odeph_peak's fifth output stage fly to 6.7 V and -3.4 V with VST still under 1 V. That excursion comes from the charge model of the long, starved devices whose drain floats while the supply rises. The POR release takes another 850 points, 730 of them in 90 ns while POR, RST and RSTL switch through odeph_ctrl and odeph_peak.
+
+Each line is one run of a copy of the deck that signoff wrote, high range, sample 1, run directly with ngspice on one core.
+
+| Change | Result |
+|---|---|
+| storage ramp of 5 us or 20 us instead of 0.5 us (to 1.3 ms) | 3,480 and 3,400 points against 3,355, so the excursion's points move to other events |
+| storage at VDD from the start with an operating point, no uic | gmin stepping, source stepping and the transient operating point all failed, in NaN |
+| the same with a nodeset of all 236 circuit nodes taken from the same sample at 2.95 ms | failed the same way |
+| maximum step 50 us instead of 10 us on the high range (with the step guard of the note on the low-range decision) | 5,344 points instead of 5,770, capture 96.6013 % against 96.6023 % |
+| stop at ZEN = 0.6 VST instead of 0.9 VST | about 100 points fewer, since ZEN's last rise is taken in 10 ps steps |
+
+The copy run to 2.95 ms also showed that the detector is not yet settled when the source starts at 3 ms (RHB of the hold crossed between 2.45 and 2.95 ms), so the settling time cannot be cut at ss and an operating point would not give the same starting state anyway. The deck now takes the 50 us maximum step on the high range and stops at 0.6 VST. The low range keeps its 100 us maximum step, which its samples pass, because a longer step before the peak would also meet the detector's slow arming unguarded.

@@ -28,3 +28,5 @@ On the low range the same deck let 7 of 10 samples through, with capture from 97
 At tt and ff without mismatch the deck runs through on both ranges, with capture of 98.9 % (high range) and 99.4 % (low range) at tt and 99.9 % and 99.8 % at ff (`signoff sim make/long.toml peak --corner tt --schematic --samples 0 --at amp=0.35 --at hi=1,0 -j 2`, and the same at ff, schematic).
 
 With the deck stopping at the closure and the source brought in over a 10 us edge (see the note on the capture bench's cost), the whole row was run at ss (`taskset -c 0,1 signoff sim make/long.toml peak --corner ss --schematic -j 2 --at amp=0.35`, schematic, 30 samples on each range). Every high-range sample ran through, with capture from 95.35 % (sample 13) to 98.63 %. On the low range 14 of 30 samples stopped with "timestep too small" at 46.1 to 48.7 ms, in the same window between the true peak and PK's fall, so the edge and the earlier end did not help there. The message named RANGE in 8 of them and the reference's npn13G2 or VBP in the others. Eleven ran through with capture from 96.56 to 99.17 %. The other five (samples 9, 12, 22, 24 and 25) reached the closure, but the deck's overdrive measure failed, because ngspice rounds `$&t_pkfall` to seven digits and the rounded time fell after the run's last point. That measure now finds the overdrive at PK's fall directly, and the five decks with that change alone, run directly with ngspice, gave 97.31 to 97.82 %. So 16 of the 30 low-range samples reach the closure, with capture from 96.56 % (sample 3) to 99.17 %, and the low-range stop is still open.
+
+The low-range stop between the true peak and PK's fall is now carried by a step guard on N1 of odeph_peak, which holds the step short while N1 creeps towards its snap. With it the first six low-range samples at ss reach the closure (see the note on the capture bench stopping at the low range's peak decision).
