@@ -46,7 +46,7 @@ Bdone done 0 v=u(time - tzero)*u(v(xdut.zen) - 0.6*v(vst))
 
 * Step guard for the peak decision. On the low range N1 of the detector's first output stage
 * creeps up for milliseconds after the true peak and then snaps, and a step that spans the snap
-* ends in NaN. The guard capacitor follows an exponential of N1 from the source's zero on, so
+* ends in NaN. The guard capacitor follows an exponential of N1 once the source crosses zero, so
 * its truncation error keeps each step to about 7 mV of N1. It only reads N1.
 Bguard guard 0 v=1 + (exp(min(v(xdut.xpeak.n1), 1.5)/0.05) - 1)*0.5*(1 + tanh((time - tzero)/0.1m))
 Cguard guard 0 1p ic=1

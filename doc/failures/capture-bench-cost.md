@@ -42,3 +42,5 @@ Each line is one run of a copy of the deck that signoff wrote, high range, sampl
 | stop at ZEN = 0.6 VST instead of 0.9 VST | about 100 points fewer, since ZEN's last rise is taken in 10 ps steps |
 
 The copy run to 2.95 ms also showed that the detector is not yet settled when the source starts at 3 ms (RHB of the hold crossed between 2.45 and 2.95 ms), so the settling time cannot be cut at ss and an operating point would not give the same starting state anyway. The deck now takes the 50 us maximum step on the high range and stops at 0.6 VST. The low range keeps its 100 us maximum step, which its samples pass, because a longer step before the peak would also meet the detector's slow arming unguarded.
+
+With the two-sample check of the high range (`taskset -c 4,5 signoff sim make/long.toml peak --corner ss --schematic --samples 2 -j 2 --at amp=0.35 --at hi=1 --out ...`, schematic) the deck now takes 5,231 and 5,324 points against 5,599 and 5,675, with capture of 96.601 and 96.579 % against 96.603 and 96.578 %. The CPU time did not follow the points. The copies run directly with ngspice took 21,804 Newton iterations against 22,205, because the closure and the guarded decision keep their iterations, and the same command took 127 CPU-seconds a run against 110 s before on a busier machine. About 3,600 of the points and two thirds of the time still go to the start-up, the POR release and PK's first rise, which no step or ramp change of the deck has shortened, so the bench stays in the long-run configuration.
