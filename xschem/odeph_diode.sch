@@ -299,143 +299,157 @@ C {lab_pin.sym} 1660 1440 0 1 {name=l187 sig_type=std_logic lab=LX}
 C {lab_pin.sym} 1700 1410 0 0 {name=l188 sig_type=std_logic lab=VST}
 C {lab_pin.sym} 1700 1440 0 0 {name=l189 sig_type=std_logic lab=VST}
 T {clear} 1740 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=Mv1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1630 0 0 {name=l190 sig_type=std_logic lab=tail_doneb}
-C {lab_pin.sym} -20 1600 0 1 {name=l191 sig_type=std_logic lab=tail_done}
-C {lab_pin.sym} 20 1570 0 0 {name=l192 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 20 1600 0 0 {name=l193 sig_type=std_logic lab=VST}
-T {weak, the set takes it down} 60 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1600 0 0 {name=Mv2 w=0.5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1570 0 0 {name=l194 sig_type=std_logic lab=tail_doneb}
-C {lab_pin.sym} 400 1600 0 1 {name=l195 sig_type=std_logic lab=tail_done}
-C {lab_pin.sym} 440 1630 0 0 {name=l196 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 440 1600 0 0 {name=l197 sig_type=std_logic lab=GND}
-T {weak, the clear takes it up} 480 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1600 0 0 {name=Mv3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1630 0 0 {name=l198 sig_type=std_logic lab=tail_done}
-C {lab_pin.sym} 820 1600 0 1 {name=l199 sig_type=std_logic lab=tail_doneb}
-C {lab_pin.sym} 860 1570 0 0 {name=l200 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 860 1600 0 0 {name=l201 sig_type=std_logic lab=VST}
-T {feedback inverter} 900 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1600 0 0 {name=Mv4 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1570 0 0 {name=l202 sig_type=std_logic lab=tail_done}
-C {lab_pin.sym} 1240 1600 0 1 {name=l203 sig_type=std_logic lab=tail_doneb}
-C {lab_pin.sym} 1280 1630 0 0 {name=l204 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1280 1600 0 0 {name=l205 sig_type=std_logic lab=GND}
-T {feedback inverter} 1320 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1600 0 0 {name=Mv5 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1570 0 0 {name=l206 sig_type=std_logic lab=tail_doneb}
-C {lab_pin.sym} 1660 1600 0 1 {name=l207 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 1700 1630 0 0 {name=l208 sig_type=std_logic lab=tail_done_s}
-C {lab_pin.sym} 1700 1600 0 0 {name=l209 sig_type=std_logic lab=GND}
-T {set on the last turn-off, clears tail_enable and holds cmp} 1740 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1760 0 0 {name=Mv6 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 0 {name=l210 sig_type=std_logic lab=tail_done_s}
-C {lab_pin.sym} -20 1760 0 1 {name=l211 sig_type=std_logic lab=tail_armed}
-C {lab_pin.sym} 20 1790 0 0 {name=l212 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 20 1760 0 0 {name=l213 sig_type=std_logic lab=GND}
-T {set stack} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1760 0 0 {name=Mv7 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1790 0 0 {name=l214 sig_type=std_logic lab=tail_doneb}
-C {lab_pin.sym} 400 1760 0 1 {name=l215 sig_type=std_logic lab=LX}
-C {lab_pin.sym} 440 1730 0 0 {name=l216 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 440 1760 0 0 {name=l217 sig_type=std_logic lab=VST}
-T {clear} 480 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1760 0 0 {name=Mg1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1730 0 0 {name=l218 sig_type=std_logic lab=main_buffer}
-C {lab_pin.sym} 820 1760 0 1 {name=l219 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 860 1790 0 0 {name=l220 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 860 1760 0 0 {name=l221 sig_type=std_logic lab=GND}
-T {NOR of onb and main_done} 900 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1760 0 0 {name=Mg2 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1730 0 0 {name=l222 sig_type=std_logic lab=main_buffer}
-C {lab_pin.sym} 1240 1760 0 1 {name=l223 sig_type=std_logic lab=main_done}
-C {lab_pin.sym} 1280 1790 0 0 {name=l224 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1280 1760 0 0 {name=l225 sig_type=std_logic lab=GND}
-T {NOR pull-down} 1320 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1760 0 0 {name=Mg3 w=12u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1790 0 0 {name=l226 sig_type=std_logic lab=main_buffer_s}
-C {lab_pin.sym} 1660 1760 0 1 {name=l227 sig_type=std_logic lab=main_done}
-C {lab_pin.sym} 1700 1730 0 0 {name=l228 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 1700 1760 0 0 {name=l229 sig_type=std_logic lab=VST}
-T {NOR pull-up} 1740 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1920 0 0 {name=Mg4 w=12u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 0 {name=l230 sig_type=std_logic lab=main_buffer}
-C {lab_pin.sym} -20 1920 0 1 {name=l231 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 20 1890 0 0 {name=l232 sig_type=std_logic lab=main_buffer_s}
-C {lab_pin.sym} 20 1920 0 0 {name=l233 sig_type=std_logic lab=VST}
-T {NOR pull-up, next to the output for the turn-on edge} 60 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1920 0 0 {name=Mg7 w=40u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1890 0 0 {name=l234 sig_type=std_logic lab=gmain}
-C {lab_pin.sym} 400 1920 0 1 {name=l235 sig_type=std_logic lab=main_buffer}
-C {lab_pin.sym} 440 1950 0 0 {name=l236 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 440 1920 0 0 {name=l237 sig_type=std_logic lab=GND}
-T {1 ns edge into the 750u gate} 480 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1920 0 0 {name=Mg8 w=16u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1950 0 0 {name=l238 sig_type=std_logic lab=gmain}
-C {lab_pin.sym} 820 1920 0 1 {name=l239 sig_type=std_logic lab=main_buffer}
-C {lab_pin.sym} 860 1890 0 0 {name=l240 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 860 1920 0 0 {name=l241 sig_type=std_logic lab=VST}
-T {turn-off over a few ns, the tail segment takes the current} 900 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1920 0 0 {name=Mknee w=20u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1950 0 0 {name=l242 sig_type=std_logic lab=knee}
-C {lab_pin.sym} 1240 1920 0 1 {name=l243 sig_type=std_logic lab=knee}
-C {lab_pin.sym} 1280 1890 0 0 {name=l244 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 1280 1920 0 0 {name=l245 sig_type=std_logic lab=VST}
-T {diode, sets the hold level} 1320 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1920 0 0 {name=Mknee_sink w=1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1890 0 0 {name=l246 sig_type=std_logic lab=knee}
-C {lab_pin.sym} 1660 1920 0 1 {name=l247 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1700 1950 0 0 {name=l248 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1700 1920 0 0 {name=l249 sig_type=std_logic lab=GND}
-T {an eighth of Mbias, about 2 uA while LX is high} 1740 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2080 0 0 {name=Cknee w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 2050 0 0 {name=l250 sig_type=std_logic lab=LX}
-C {lab_pin.sym} 0 2110 0 0 {name=l251 sig_type=std_logic lab=knee_kick}
-T {about 100 fF against the kick device's gate} 60 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 420 2080 0 0 {name=Rknee w=0.5u l=80u b=0 m=1 model=rhigh body=GND spiceprefix=X}
-C {lab_pin.sym} 420 2050 0 0 {name=l252 sig_type=std_logic lab=knee_kick}
-C {lab_pin.sym} 420 2110 0 0 {name=l253 sig_type=std_logic lab=GND}
-T {about 200 kohm, the kick outlasts the slowest turn-on} 480 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2080 0 0 {name=Mknee_kick w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 0 1600 0 0 {name=Rlate w=0.5u l=50u b=0 m=1 model=rhigh body=GND spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 0 {name=l190 sig_type=std_logic lab=main_done}
+C {lab_pin.sym} 0 1630 0 0 {name=l191 sig_type=std_logic lab=main_done_late}
+T {about 140 kohm} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1600 0 0 {name=Clate w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l192 sig_type=std_logic lab=main_done_late}
+C {lab_pin.sym} 420 1630 0 0 {name=l193 sig_type=std_logic lab=GND}
+T {about 100 fF, sets near 1.2 V after 7 to 10 ns} 480 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=Ms8 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1570 0 0 {name=l194 sig_type=std_logic lab=tail_armedb}
+C {lab_pin.sym} 820 1600 0 1 {name=l195 sig_type=std_logic lab=main_done_late}
+C {lab_pin.sym} 860 1630 0 0 {name=l196 sig_type=std_logic lab=tail_armed_s}
+C {lab_pin.sym} 860 1600 0 0 {name=l197 sig_type=std_logic lab=GND}
+T {timed set, through Ms6 because main_done_late outlasts the clear by tens of ns} 900 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1600 0 0 {name=Mv1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1630 0 0 {name=l198 sig_type=std_logic lab=tail_doneb}
+C {lab_pin.sym} 1240 1600 0 1 {name=l199 sig_type=std_logic lab=tail_done}
+C {lab_pin.sym} 1280 1570 0 0 {name=l200 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1280 1600 0 0 {name=l201 sig_type=std_logic lab=VST}
+T {weak, the set takes it down} 1320 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1600 0 0 {name=Mv2 w=0.5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1570 0 0 {name=l202 sig_type=std_logic lab=tail_doneb}
+C {lab_pin.sym} 1660 1600 0 1 {name=l203 sig_type=std_logic lab=tail_done}
+C {lab_pin.sym} 1700 1630 0 0 {name=l204 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1700 1600 0 0 {name=l205 sig_type=std_logic lab=GND}
+T {weak, the clear takes it up} 1740 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=Mv3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l206 sig_type=std_logic lab=tail_done}
+C {lab_pin.sym} -20 1760 0 1 {name=l207 sig_type=std_logic lab=tail_doneb}
+C {lab_pin.sym} 20 1730 0 0 {name=l208 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 20 1760 0 0 {name=l209 sig_type=std_logic lab=VST}
+T {feedback inverter} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1760 0 0 {name=Mv4 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1730 0 0 {name=l210 sig_type=std_logic lab=tail_done}
+C {lab_pin.sym} 400 1760 0 1 {name=l211 sig_type=std_logic lab=tail_doneb}
+C {lab_pin.sym} 440 1790 0 0 {name=l212 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 440 1760 0 0 {name=l213 sig_type=std_logic lab=GND}
+T {feedback inverter} 480 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1760 0 0 {name=Mv5 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1730 0 0 {name=l214 sig_type=std_logic lab=tail_doneb}
+C {lab_pin.sym} 820 1760 0 1 {name=l215 sig_type=std_logic lab=onb}
+C {lab_pin.sym} 860 1790 0 0 {name=l216 sig_type=std_logic lab=tail_done_s}
+C {lab_pin.sym} 860 1760 0 0 {name=l217 sig_type=std_logic lab=GND}
+T {set on the last turn-off, clears tail_enable and holds cmp} 900 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1760 0 0 {name=Mv6 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1730 0 0 {name=l218 sig_type=std_logic lab=tail_done_s}
+C {lab_pin.sym} 1240 1760 0 1 {name=l219 sig_type=std_logic lab=tail_armed}
+C {lab_pin.sym} 1280 1790 0 0 {name=l220 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1280 1760 0 0 {name=l221 sig_type=std_logic lab=GND}
+T {set stack} 1320 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1760 0 0 {name=Mv7 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1790 0 0 {name=l222 sig_type=std_logic lab=tail_doneb}
+C {lab_pin.sym} 1660 1760 0 1 {name=l223 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 1700 1730 0 0 {name=l224 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1700 1760 0 0 {name=l225 sig_type=std_logic lab=VST}
+T {clear} 1740 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=Mg1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 0 {name=l226 sig_type=std_logic lab=main_buffer}
+C {lab_pin.sym} -20 1920 0 1 {name=l227 sig_type=std_logic lab=onb}
+C {lab_pin.sym} 20 1950 0 0 {name=l228 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 1920 0 0 {name=l229 sig_type=std_logic lab=GND}
+T {NOR of onb and main_done} 60 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1920 0 0 {name=Mg2 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1890 0 0 {name=l230 sig_type=std_logic lab=main_buffer}
+C {lab_pin.sym} 400 1920 0 1 {name=l231 sig_type=std_logic lab=main_done}
+C {lab_pin.sym} 440 1950 0 0 {name=l232 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 440 1920 0 0 {name=l233 sig_type=std_logic lab=GND}
+T {NOR pull-down} 480 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1920 0 0 {name=Mg3 w=12u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1950 0 0 {name=l234 sig_type=std_logic lab=main_buffer_s}
+C {lab_pin.sym} 820 1920 0 1 {name=l235 sig_type=std_logic lab=main_done}
+C {lab_pin.sym} 860 1890 0 0 {name=l236 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 860 1920 0 0 {name=l237 sig_type=std_logic lab=VST}
+T {NOR pull-up} 900 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1920 0 0 {name=Mg4 w=12u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1950 0 0 {name=l238 sig_type=std_logic lab=main_buffer}
+C {lab_pin.sym} 1240 1920 0 1 {name=l239 sig_type=std_logic lab=onb}
+C {lab_pin.sym} 1280 1890 0 0 {name=l240 sig_type=std_logic lab=main_buffer_s}
+C {lab_pin.sym} 1280 1920 0 0 {name=l241 sig_type=std_logic lab=VST}
+T {NOR pull-up, next to the output for the turn-on edge} 1320 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1920 0 0 {name=Mg7 w=40u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1890 0 0 {name=l242 sig_type=std_logic lab=gmain}
+C {lab_pin.sym} 1660 1920 0 1 {name=l243 sig_type=std_logic lab=main_buffer}
+C {lab_pin.sym} 1700 1950 0 0 {name=l244 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1700 1920 0 0 {name=l245 sig_type=std_logic lab=GND}
+T {1 ns edge into the 750u gate} 1740 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=Mg8 w=16u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 0 {name=l246 sig_type=std_logic lab=gmain}
+C {lab_pin.sym} -20 2080 0 1 {name=l247 sig_type=std_logic lab=main_buffer}
+C {lab_pin.sym} 20 2050 0 0 {name=l248 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 20 2080 0 0 {name=l249 sig_type=std_logic lab=VST}
+T {turn-off over a few ns, the tail segment takes the current} 60 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2080 0 0 {name=Mknee w=20u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 2110 0 0 {name=l250 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 400 2080 0 1 {name=l251 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 440 2050 0 0 {name=l252 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 440 2080 0 0 {name=l253 sig_type=std_logic lab=VST}
+T {diode, sets the hold level} 480 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2080 0 0 {name=Mknee_sink w=1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2050 0 0 {name=l254 sig_type=std_logic lab=knee}
-C {lab_pin.sym} 820 2080 0 1 {name=l255 sig_type=std_logic lab=knee_kick}
-C {lab_pin.sym} 860 2110 0 0 {name=l256 sig_type=std_logic lab=knee_kick_s}
+C {lab_pin.sym} 820 2080 0 1 {name=l255 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 860 2110 0 0 {name=l256 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 2080 0 0 {name=l257 sig_type=std_logic lab=GND}
-T {pulls the hold level down during the kick} 900 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2080 0 0 {name=Mknee_arm w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2050 0 0 {name=l258 sig_type=std_logic lab=knee_kick_s}
-C {lab_pin.sym} 1240 2080 0 1 {name=l259 sig_type=std_logic lab=gtail}
-C {lab_pin.sym} 1280 2110 0 0 {name=l260 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1280 2080 0 0 {name=l261 sig_type=std_logic lab=GND}
-T {ends the kick once the tail gate is driven low, since from there it only burns current} 1320 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2080 0 0 {name=Mh9 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 2050 0 0 {name=l262 sig_type=std_logic lab=gtail}
-C {lab_pin.sym} 1660 2080 0 1 {name=l263 sig_type=std_logic lab=tail_enable}
-C {lab_pin.sym} 1700 2110 0 0 {name=l264 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1700 2080 0 0 {name=l265 sig_type=std_logic lab=GND}
-T {1 ns turn-on edge into the 250u gate} 1740 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2240 0 0 {name=Mh10 w=32u l=0.45u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2270 0 0 {name=l266 sig_type=std_logic lab=gtail}
-C {lab_pin.sym} -20 2240 0 1 {name=l267 sig_type=std_logic lab=tail_enable}
-C {lab_pin.sym} 20 2210 0 0 {name=l268 sig_type=std_logic lab=knee}
-C {lab_pin.sym} 20 2240 0 0 {name=l269 sig_type=std_logic lab=knee}
-T {fast turn-off to the hold level, own well on knee against the body effect} 60 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2240 0 0 {name=Mh11 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 2270 0 0 {name=l270 sig_type=std_logic lab=gtail}
-C {lab_pin.sym} 400 2240 0 1 {name=l271 sig_type=std_logic lab=LX}
-C {lab_pin.sym} 440 2210 0 0 {name=l272 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 440 2240 0 0 {name=l273 sig_type=std_logic lab=VST}
-T {full off once LX falls below VST by a threshold} 480 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2240 0 0 {name=Cwlx C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840 2210 0 0 {name=l274 sig_type=std_logic lab=LX}
-C {lab_pin.sym} 840 2270 0 0 {name=l275 sig_type=std_logic lab=GND}
-T {LX wiring} 900 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2240 0 0 {name=Cwclr C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260 2210 0 0 {name=l276 sig_type=std_logic lab=CLR}
-C {lab_pin.sym} 1260 2270 0 0 {name=l277 sig_type=std_logic lab=GND}
-T {CLR wiring} 1320 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2240 0 0 {name=Cwvst C=100f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680 2210 0 0 {name=l278 sig_type=std_logic lab=VST}
-C {lab_pin.sym} 1680 2270 0 0 {name=l279 sig_type=std_logic lab=GND}
-T {supply wiring} 1740 2220 0 0 0.2 0.2 {}
+T {an eighth of Mbias, about 2 uA while LX is high} 900 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 2080 0 0 {name=Cknee w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1260 2050 0 0 {name=l258 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 1260 2110 0 0 {name=l259 sig_type=std_logic lab=knee_kick}
+T {about 100 fF against the kick device's gate} 1320 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1680 2080 0 0 {name=Rknee w=0.5u l=80u b=0 m=1 model=rhigh body=GND spiceprefix=X}
+C {lab_pin.sym} 1680 2050 0 0 {name=l260 sig_type=std_logic lab=knee_kick}
+C {lab_pin.sym} 1680 2110 0 0 {name=l261 sig_type=std_logic lab=GND}
+T {about 200 kohm, the kick outlasts the slowest turn-on} 1740 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2240 0 0 {name=Mknee_kick w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2210 0 0 {name=l262 sig_type=std_logic lab=knee}
+C {lab_pin.sym} -20 2240 0 1 {name=l263 sig_type=std_logic lab=knee_kick}
+C {lab_pin.sym} 20 2270 0 0 {name=l264 sig_type=std_logic lab=knee_kick_s}
+C {lab_pin.sym} 20 2240 0 0 {name=l265 sig_type=std_logic lab=GND}
+T {pulls the hold level down during the kick} 60 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2240 0 0 {name=Mknee_arm w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2210 0 0 {name=l266 sig_type=std_logic lab=knee_kick_s}
+C {lab_pin.sym} 400 2240 0 1 {name=l267 sig_type=std_logic lab=gtail}
+C {lab_pin.sym} 440 2270 0 0 {name=l268 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 440 2240 0 0 {name=l269 sig_type=std_logic lab=GND}
+T {ends the kick once the tail gate is driven low, since from there it only burns current} 480 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2240 0 0 {name=Mh9 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2210 0 0 {name=l270 sig_type=std_logic lab=gtail}
+C {lab_pin.sym} 820 2240 0 1 {name=l271 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} 860 2270 0 0 {name=l272 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 860 2240 0 0 {name=l273 sig_type=std_logic lab=GND}
+T {1 ns turn-on edge into the 250u gate} 900 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2240 0 0 {name=Mh10 w=32u l=0.45u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2270 0 0 {name=l274 sig_type=std_logic lab=gtail}
+C {lab_pin.sym} 1240 2240 0 1 {name=l275 sig_type=std_logic lab=tail_enable}
+C {lab_pin.sym} 1280 2210 0 0 {name=l276 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 1280 2240 0 0 {name=l277 sig_type=std_logic lab=knee}
+T {fast turn-off to the hold level, own well on knee against the body effect} 1320 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2240 0 0 {name=Mh11 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 2270 0 0 {name=l278 sig_type=std_logic lab=gtail}
+C {lab_pin.sym} 1660 2240 0 1 {name=l279 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 1700 2210 0 0 {name=l280 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 1700 2240 0 0 {name=l281 sig_type=std_logic lab=VST}
+T {full off once LX falls below VST by a threshold} 1740 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=Cwlx C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l282 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 0 2430 0 0 {name=l283 sig_type=std_logic lab=GND}
+T {LX wiring} 60 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 2400 0 0 {name=Cwclr C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l284 sig_type=std_logic lab=CLR}
+C {lab_pin.sym} 420 2430 0 0 {name=l285 sig_type=std_logic lab=GND}
+T {CLR wiring} 480 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 2400 0 0 {name=Cwvst C=100f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 840 2370 0 0 {name=l286 sig_type=std_logic lab=VST}
+C {lab_pin.sym} 840 2430 0 0 {name=l287 sig_type=std_logic lab=GND}
+T {supply wiring} 900 2380 0 0 0.2 0.2 {}

@@ -15,4 +15,6 @@ The first cut cleared the kick on the hold level at the first turn-on, as before
 
 The power-up case of the crowbar note was run again with the new clear. With VST ramped from 0 to 3 V in 1 us and LX held low through 100 ohm, the cell alone through ngspice at the tt, ss and ff models (27 C) comes up with every latch cleared and both gates at VST, tail_enable never above 0.39 V, and at most 16 uA drawn from VST during the ramp (schematic).
 
-This cell is not finished. At the fast crossing with worst-case passives, two of ten mismatch samples at 0.35 V keep the tail on through the current zero (reverse_pct 165.5 % at samples 3 and 4, no turn-off figure), where the cell before this change gave 0.91 to 0.96 % on every sample (`signoff sim make/crossings.toml diode --corner ff_wcs,ss_bcs --schematic -j 1`, schematic, ss_bcs met). In both samples the main segment turns off at about 0.73 mA, and cmp then sits within 50 mV of the Schmitt trigger's rising trip, so the comparator never turns on again and tail_armed is never set. Letting the main segment wait for main_done, as the old driver did, did not help in sample 4 (same deck through ngspice directly), so the cause is still open.
+At the fast crossing with worst-case passives, two of ten mismatch samples at 0.35 V then kept the tail on through the current zero (reverse_pct 165.5 % at samples 3 and 4, no turn-off figure), where the cell before this change gave 0.91 to 0.96 % on every sample (`signoff sim make/crossings.toml diode --corner ff_wcs,ss_bcs --schematic -j 1`, schematic, ss_bcs met). The cause and the timer that fixed it are in the note "Output diode tail never armed after a late first turn-off".
+
+A run of the cell alone with LX held at VST through 1 kohm during the supply ramp, and then pulled low through 10 ohm, shows that CLR is not needed for the clear (tt, ss and ff models, 27 C, schematic). The cell comes up with tail_enable low and both gates off, although tail_done may come up set. The first fall of LX clears every latch. The 42 mA spike at that fall (0.58 nC) is the tail conducting from its hold level, and the cell before this change gives the same 0.58 nC with CLR held high through the ramp or held low.
