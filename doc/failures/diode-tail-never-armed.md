@@ -14,3 +14,5 @@ The first version put Ms8 straight to ground. main_done_late stays high for tens
 | ff_wcs, 0.35 V, i_off_ma over 10 samples | 0.223 to 0.340 | 2 samples without a value | 0.242 to 0.406 |
 
 The command was `signoff sim make/crossings.toml diode --corner ff_wcs,ss_bcs,ff_low --schematic -j 2` (`--corner ff_wcs` alone for the old cell). The runs are in /work/runs/diode5/base_cross_ffwcs, /work/runs/diode5/v3_cross and /work/runs/diode6/cross2.
+
+The timer costs a little energy, since Clate is charged from storage once a transfer. The transfer bench at tt and 0.7 V (`signoff sim make/long.toml transfer --corner tt --schematic -j 2 --at amp=0.7 --at hi=1 --at vdd=3.0`, schematic, run /work/runs/diode6/transfer) gives eff_pct 82.347 against 82.387 without the timer, fixed_nj 0.27581 against 0.27388, and 6,551.5 points a transfer against 6,607.5.
