@@ -277,31 +277,36 @@ the design-failure note "Whole-harvester stops that no shorter step recovers").
 Capture under mismatch (make mc)
 --------------------------------
 
-The capture row needs 30 samples on each range at ss and 0.35 V. The capture bench now stops
-once ZEN has risen after the source's zero crossing, which cut a run from about 7,500 to
-about 5,500 time points (see the design-failure note "Capture bench too slow for CI"), but the 60 runs still
-took 113 CPU-minutes (``signoff sim make/long.toml peak --corner ss --schematic -j 2 --at
-amp=0.35``, two runs at a time, schematic). That is most of CI's budget, so ``make mc`` runs
-the row and it stands in ``signoff/pending``.
+The capture row needs 30 samples on each range at ss and 0.35 V. The capture bench stops
+soon after ZEN has risen past the source's zero crossing, takes steps of up to 50 us on the
+high range where nothing switches, and holds a step guard on the detector's first output
+stage for the low range's slow decision (design-failure notes "Capture bench too slow for CI"
+and "Capture bench stopped on the low range at the peak decision"). A run still takes about
+5,500 time points and 105 to 127 CPU-seconds at ss, two thirds of them in the start-up, so the
+60 runs cost about two hours of CPU time, and ``make mc`` runs the row while it stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - Range
+     - Run
      - Samples through
      - Capture, worst to best
+   * - low
+     - ``signoff sim make/long.toml peak --corner ss --schematic --samples 30 -j 4 --at amp=0.35 --at hi=0``
+       on eccfdba, 57.5 CPU-minutes with four runs at once
+     - 30 of 30
+     - 96.56 to 99.17 %
    * - high
+     - the same with ``--at hi=1 -j 2``, on the deck before the step guard and the 50 us step
      - 30 of 30
      - 95.35 to 98.63 %
-   * - low
-     - 16 of 30 (11 in the sweep, 5 rerun after a fix of the overdrive measure)
-     - 96.56 to 99.17 %
 
-The other 14 low-range samples stopped with "timestep too small" at 46.1 to 48.7 ms, between
-the true peak and PK's fall, where the comparator's first stage crawls at nanoamps (see
-the design-failure notes "Capture bench stopped in NaN where a slow node snaps" and "Whole-harvester stops that no shorter step recovers").
-Nominal runs of the earlier deck gave 98.94 % (high) and 99.38 % (low) at tt and 99.94 % and
-99.83 % at ff.
+Before the step guard, 14 of the 30 low-range samples stopped with "timestep too small"
+between the true peak and PK's fall. On the high range the present deck gives 96.601 and
+96.579 % for samples 1 and 2 against 96.603 and 96.578 % before. Nominal runs of an earlier
+deck gave 98.94 % (high) and 99.38 % (low) at tt and 99.94 % and 99.83 % at ff.
 
 Crossings
 ---------
