@@ -14,7 +14,7 @@ xzcd LIN LX ZEN ZC VST GND odeph_zcd
 * input, clamp and ground switches with drivers and below-ground senses
 xsw PA PB LIN LX SA SB GA GB SN VBP VBN BGA BGB VST GND odeph_switch
 
-* active output diode, its latch cleared in energize
+* active output diode, its latches cleared while LX is low (CLR is not used inside)
 xdiode LX ZEN VST GND odeph_diode
 
 * sequencer
