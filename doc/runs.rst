@@ -157,6 +157,13 @@ design-failure notes, each on the transfer bench at tt and 0.7 V (schematic):
      - stops at 3.50 to 3.72 ms at tt, ss and ff, in the first half cycle's phase swap
    * - KLU in place of Sparse
      - the same figures (eff_pct 82.186) in 255 s instead of 289 s, kept
+   * - Leaner output diode, 66 MOS devices instead of 101 (ratioed latches cleared by LX, a
+       timer that also arms the tail)
+     - 6,844 to 6,551.5 points a transfer, 4.3 % fewer, eff_pct 82.395 to 82.347, kept; each
+       point also evaluates 35 fewer MOSFETs
+   * - Leaner sequencer, 145 MOS devices instead of 158 (two step latches, one seen latch)
+     - 6,844 to 7,119.5 points a transfer, 4 % more, and the same capture-bench run time, not
+       kept (design-failure note "A leaner sequencer reached 145 devices, not 110")
 
 A profile of the transfer bench at tt and 0.7 V (all nodes saved around the first transfer)
 shows where the points go. The first transfer took 5,366 accepted points within 5 us of ZEN's
