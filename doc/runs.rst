@@ -140,7 +140,7 @@ pair, with the tail segment's pull-up in odeph_diode at 8u, moved by 0.07 and 0.
 Looser options do not carry the deck through the start of the harvester (see the design-failure
 note "Whole-harvester transfer at about 7,400 time points").
 
-Three attempts to make the whole-harvester rows affordable in CI are recorded in the
+The attempts to make the whole-harvester rows affordable in CI are recorded in the
 design-failure notes, each on the transfer bench at tt and 0.7 V (schematic):
 
 .. list-table::
