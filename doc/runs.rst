@@ -290,7 +290,7 @@ high range where nothing switches, and holds a step guard on the detector's firs
 stage for the low range's slow decision (design-failure notes "Capture bench too slow for CI"
 and "Capture bench stopped on the low range at the peak decision"). A run still takes about
 5,500 time points and 105 to 127 CPU-seconds at ss, two thirds of them in the start-up, so the
-60 runs cost about two hours of CPU time, and ``make mc`` runs the row while it stands in
+60 runs cost about 100 CPU-minutes, and ``make mc`` runs the row while it stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -306,13 +306,14 @@ and "Capture bench stopped on the low range at the peak decision"). A run still 
      - 30 of 30
      - 96.56 to 99.17 %
    * - high
-     - the same with ``--at hi=1 -j 2``, on the deck before the step guard and the 50 us step
+     - the same with ``--at hi=1`` on 75d7a3f, 45.2 CPU-minutes with four runs at once
      - 30 of 30
-     - 95.35 to 98.63 %
+     - 95.35 to 98.62 %
 
-Before the step guard, 14 of the 30 low-range samples stopped with "timestep too small"
-between the true peak and PK's fall. On the high range the present deck gives 96.601 and
-96.579 % for samples 1 and 2 against 96.603 and 96.578 % before. Nominal runs of an earlier
+The two runs hold the same capture path (odeph_ref, odeph_peak, odeph_switch and odeph_ctrl
+are the same cells on both commits). Before the step guard, 14 of the 30 low-range samples
+stopped with "timestep too small" between the true peak and PK's fall. On the high range the
+earlier deck, with 10 us steps and no guard, gave 95.35 to 98.63 % over the same 30 samples. Nominal runs of an earlier
 deck gave 98.94 % (high) and 99.38 % (low) at tt and 99.94 % and 99.83 % at ff.
 
 Crossings
