@@ -289,7 +289,7 @@ soon after ZEN has risen past the source's zero crossing, takes steps of up to 5
 high range where nothing switches, and holds a step guard on the detector's first output
 stage for the low range's slow decision (design-failure notes "Capture bench too slow for CI"
 and "Capture bench stopped on the low range at the peak decision"). A run still takes about
-5,500 time points and 105 to 127 CPU-seconds at ss, two thirds of them in the start-up, so the
+5,500 time points and 90 to 127 CPU-seconds at ss, two thirds of them in the start-up, so the
 60 runs cost about 100 CPU-minutes, and ``make mc`` runs the row while it stands in
 ``signoff/pending``.
 
