@@ -206,7 +206,10 @@ is recorded rather than held by a row is a make target, and its last result is i
        four rows instead of judging them.
      - Clean edges first, a leaner sequencer, solver tolerances from a recorded tightening
        run, and benches that hold only the blocks that set their figure (the capture
-       bench holds the reference, the peak detector and the path to SA's gate).
+       bench holds the reference, the peak detector and the path to SA's gate). The
+       output diode was rebuilt with 66 MOS devices instead of 101 and 4 % fewer time
+       points a transfer. A sequencer of 145 devices instead of 158 took more time points
+       and was not kept.
      - ``make tolerance`` (recorded in ``doc/runs.rst``). The whole-harvester rows run in CI
        with no cap below their need, the transfer bench with trtol 1 below 0.5 V. The
        capture row's 60 runs do not fit CI's time beside them, so ``make mc`` runs them and
