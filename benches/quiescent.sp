@@ -1,7 +1,9 @@
 * ODEPH quiescent: whole harvester, no vibration, storage current after settling
 .param vdd=3.0 hi=1
 .param cpz=20n
-.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=2 klu
+* trtol=1, because with 2 the high-range run at tt crossed the reference's POR release inside a
+* 20 us step and stopped on a NaN iterate at 1.04 ms
+.options method=gear reltol=1e-4 maxord=2 chgtol=1e-16 gmin=1e-15 abstol=1e-14 trtol=1 klu
 .include spice/odeph.spice
 .include benches/parts.spice
 Vrange rangesel 0 {hi}
