@@ -179,12 +179,19 @@ The solver options tried on the same bench are in the design-failure note "Whole
 stops that no shorter step recovers". The trapezoidal method took 26 % fewer points but
 stopped at ff, so the decks keep gear.
 
-A transfer therefore still takes about 6,800 time points at 0.7 V and about 8,300 at 0.35 V,
-where the transfer deck runs with trtol 1. CI on a clean clone of 22c6a50 took 36.1 minutes on
-8 cores and 232.2 CPU-minutes of user time, against a budget of 150, without the capture row.
-With eight runs at once a harvest run took 16 to 19 minutes and a transfer run 9 to 12, so
-the caps of those benches are now 40 and 30 minutes; the run before, on 2a5200f, failed when
-all six harvest runs passed the earlier 20-minute cap.
+A transfer therefore still takes about 6,550 time points at 0.7 V and about 8,000 at 0.35 V,
+where the transfer deck runs with trtol 1 (CI on c0a9288, points_per_transfer 6,391.5 to
+6,787 at 0.7 and 1.2 V and 7,975 to 8,060.5 at 0.35 V). That CI run, on a clean clone, took
+33.9 minutes on 8 cores and 204.5 CPU-minutes of user time, against a budget of 150, without
+the capture row; 232.2 on 22c6a50 before the leaner output diode. With eight runs at once a
+harvest run took 14 to 15 minutes, a transfer run 5 to 7 and the start-up run 12, and the
+whole-harvester runs took 170 of the 204.5 CPU-minutes. Two of them repeat others, because
+signoff runs the tt harvest and the tt transfer at 0.7 V once with the corner's supply and
+once with vdd = 3.0 for eff and pnet, on the same deck and netlist. The caps of the harvest
+and transfer benches are 40 and 30 minutes, since a run on 2a5200f failed when all six
+harvest runs passed an earlier 20-minute cap. The CI run before, on ab1ebe8, failed when the
+quiescent bench stopped at the POR release (design-failure note "Quiescent bench stopped at
+the POR release").
 
 The pair was made again at 0.35 V, on the cells of an earlier commit and with trtol 2, with ``make tolerance CORNER=tt``
 (transfer bench with 3 ms of rest before the source, as it was then). The signed-off options

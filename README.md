@@ -31,37 +31,38 @@ figure is the extraction efficiency at a 0.7 V piezo peak.
 ## Results
 
 Every figure below comes from the schematic, because no layout is drawn yet. The figures of
-the rows that CI judges come from CI's `signoff run signoff/odeph.toml` on a clean clone of the
-circuits as committed; capture comes from `make mc` (`signoff sim make/long.toml peak --corner
-ss --schematic`), whose 60 runs CI cannot afford, and the nominal capture figures from earlier
-`signoff sim` runs of the capture bench. A row marked
-pending stands in `signoff/pending` with its reason. Corners are tt (3.0 V, 27 C), ss (2.5 V,
-0 C) and ff (3.3 V, 70 C), and the eff and pnet rows run at 3.0 V at every corner.
+the rows that CI judges come from CI's `signoff run signoff/odeph.toml` on a clean clone of
+c0a9288. Capture comes from `make mc` (`signoff sim make/long.toml peak --corner ss --schematic
+--samples 30`, on eccfdba for the low range and 75d7a3f for the high range, with the same
+capture cells), whose 60 runs CI cannot afford, and the nominal capture figures from earlier
+`signoff sim` runs of the capture bench. A row marked pending stands in `signoff/pending` with
+its reason. Corners are tt (3.0 V, 27 C), ss (2.5 V, 0 C) and ff (3.3 V, 70 C), and the eff and
+pnet rows run at 3.0 V at every corner.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | function_typ | at least 3 transfers of each polarity, 0.7 V, tt | 3 | | | harvest | met |
 | function | the same at every corner | 3 | 3 | 3 | harvest | met |
 | pnet | at least 150 nW, 0.7 V, 100 Hz | 725 nW | 687 nW | 638 nW | harvest | met |
-| eff | at least 50 %, 0.7 V | 82.4 % | 82.8 % | 80.8 % | transfer | met |
-| residual | at most 10 %, 0.35, 0.7 and 1.2 V, worst | 2.17 % | 1.70 % | 2.80 % | transfer | met |
+| eff | at least 50 %, 0.7 V | 82.3 % | 82.8 % | 80.8 % | transfer | met |
+| residual | at most 10 %, 0.35, 0.7 and 1.2 V, worst | 2.17 % | 1.70 % | 2.81 % | transfer | met |
 | iq | at most 30 nA, tt, both ranges | 14.6 nA (high), 13.5 nA (low) | | | quiescent | met |
-| capture | at least 90 %, 0.35 V, ss, 30 samples, both ranges | 98.9 % (high), 99.4 % (low), nominal | 95.4 % worst of 30 (high); 96.6 % worst of the 16 of 30 low-range samples that reached the closure | 99.9 % (high), 99.8 % (low), nominal | peak (`make mc`) | pending (not in CI; low range) |
-| reverse | at most 2 %, 0.35, 0.7 and 1.2 V, worst | 0.77 % | 0.63 % | 0.81 % | diode | met |
+| capture | at least 90 %, 0.35 V, ss, 30 samples, both ranges | 98.9 % (high), 99.4 % (low), nominal | 95.35 % worst of 30 (high), 96.56 % worst of 30 (low) | 99.9 % (high), 99.8 % (low), nominal | peak (`make mc`) | met in `make mc`, pending (not in CI, for cost) |
+| reverse | at most 2 %, 0.35, 0.7 and 1.2 V, worst | 0.80 % | 0.65 % | 0.85 % | diode | met |
 | startup | at most 2 cycles, ss | | 0.45 cycle | | startup | met |
 | ref_startup | at most 5 ms | 0 ms | 0 ms | 0 ms | refstart | met |
 | delay_stability | at least 60 deg, both ranges | 88.0 deg | 88.3 deg | 87.6 deg | delay | met |
 | model_agreement | at most 5 pp | | | | model | pending (no model yet) |
 | pnet_035 (stretch) | at least 0 nW, 0.35 V, model | | | | model | stretch, no model yet |
-| eff_stretch (stretch) | at least 60 %, tt | 82.4 % | | | transfer | stretch, met |
+| eff_stretch (stretch) | at least 60 %, tt | 82.3 % | | | transfer | stretch, met |
 
 The project's own rows hold the design-review fixes (see `doc/design_review.rst`).
 
 | Row | Limit | tt | ss | ff | Bench |
 | --- | --- | --- | --- | --- | --- |
-| reverse_mismatch | at most 2 %, 0.35 V, 10 samples | | 0.67 % | 0.82 % | diode |
-| diode_turn_off | 0 to 1.5 mA, 0.35 V, 10 samples | 0.17 to 0.32 mA | 0.04 to 0.14 mA | 0.50 to 0.71 mA | diode |
-| lx_overshoot | at most 5 ns above VST + 0.3 V, 0.35, 0.7 and 1.2 V | 2.43 ns | 2.55 ns | 2.74 ns | diode |
+| reverse_mismatch | at most 2 %, 0.35 V, 10 samples | | 0.69 % | 0.86 % | diode |
+| diode_turn_off | 0 to 1.5 mA, 0.35 V, 10 samples | 0.18 to 0.33 mA | 0.05 to 0.15 mA | 0.51 to 0.72 mA | diode |
+| lx_overshoot | at most 5 ns above VST + 0.3 V, 0.35, 0.7 and 1.2 V | 2.47 ns | 2.69 ns | 2.73 ns | diode |
 | att_leak | at most 7 pA, low range, 1.2 V | | | 0.99 pA | attleak |
 | phase_toggle | exactly 3 | 3 | | | sequence |
 | sa_sb_break | at least 0.5 ns | 1.63 ns | 2.90 ns | 1.29 ns | energize |
@@ -81,10 +82,10 @@ The project's own rows hold the design-review fixes (see `doc/design_review.rst`
 | hysteresis_spread | sigma over mean at most 0.25, 20 samples | 0.102 | 0.102 | 0.063 | hyst |
 
 CI judges the hysteresis rows at ff alone, where the spread is largest; the tt and ss figures
-are recorded runs. The transfer bench takes about 6,800 time points a transfer at 0.7 V and
-about 8,300 at 0.35 V, where it runs with a tighter step control, so a transfer run costs 6 to
-9 CPU-minutes and a three-cycle harvest about 11 to 18 with eight runs at once. CI's last run
-took 36 minutes and 232 CPU-minutes, over its budget of 150 (see `signoff/pending`). Solver
+are recorded runs. The transfer bench takes about 6,550 time points a transfer at 0.7 V and
+about 8,000 at 0.35 V, where it runs with a tighter step control, so a transfer run costs 5 to
+7 CPU-minutes and a three-cycle harvest 14 to 15 with eight runs at once. CI's last run took
+34 minutes and 204.5 CPU-minutes, over its budget of 150 (see `signoff/pending`). Solver
 tolerances and what was tried to cut this are in `doc/runs.rst`.
 
 ## Getting started
@@ -105,7 +106,7 @@ make test
 ```
 
 `make sim` runs the whole harvester for three vibration cycles at one corner and prints its
-figures; at tt it takes about 11 CPU-minutes. `make mc RANGE=lo AMP=0.35` runs the capture
+figures; at tt it took about 11 CPU-minutes on a core of its own before the leaner output diode. `make mc RANGE=lo AMP=0.35` runs the capture
 bench at the slow corner under 30 fixed-seed mismatch samples, which is the capture row's
 judge, because CI cannot afford its runs. `make netlist` only writes the netlists.
 `make noderange`, `make pause`, `make rangechange`, `make lowrange`, `make timeout`,
