@@ -229,7 +229,7 @@ time that any of them spends below -50 mV or above VST + 0.3 V (``out_ns``). The
 
 No pad goes below -17 mV. LIN dips to -66 mV at the handover from SB to SA for under 1.5 ns
 (``lin_handover`` row). LX peaks 866 mV over VST as it flies up, before the pass device is
-fully on, and the longest excursion of any node is 2.2 ns (schematic, on 75d7a3f with the
+fully on, and the longest excursion of any node is 2.2 ns (schematic, on da0ed39 with the
 leaner output diode: out_ns 2.24 against 2.17 with the diode before it, the extremes within
 0.1 mV of the table). The output diode's tail now rests at a hold level after its turn-off instead of
 riding the body diode, which took 7.8 ns here before. The diode bench holds LX's time over
