@@ -286,6 +286,9 @@ it made one transfer of each polarity, at 53.9 ms and 103.9 ms, each closing at 
 the true peak with 2.34 % left, and then stopped with "timestep too small" at 153.8 ms, at
 the third closure (8 CPU-minutes, schematic, figures from the measure's transfer finder on
 the waveforms written up to the stop). Capture of both polarities at fast and hot is shown.
+On the leaner output diode (da0ed39, the same command, schematic) it made three transfers,
+at 53.9, 103.9 and 153.9 ms, each closing at 99.88 % of the true peak with 2.35 % left, and
+stopped the same way at 203.8 ms, at the fourth closure.
 The stop is one of those listed in ``signoff/pending`` (see
 the design-failure note "Whole-harvester stops that no shorter step recovers").
 
