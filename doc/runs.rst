@@ -274,7 +274,11 @@ eight transfers (25 CPU-minutes, schematic). The closures were the following.
 On the low range the delay is ten times longer than the 100 Hz vibration needs, so the
 closures come at 65 to 76 % of the 0.7 V peak, and the harvester keeps transferring in both
 polarities. No pad went below -9.7 mV. LIN dipped to -65.8 mV at its handovers (under 1.5 ns)
-and LX rose 824 mV over VST for 7.8 ns, the overshoot of the node-range run.
+and LX rose 824 mV over VST for 7.8 ns, the overshoot of the node-range run before the diode's
+hold level. On the leaner output diode (da0ed39, the same command, schematic) the run made the
+same eight transfers at the same times, with closures within 1 mV of the table, no pad below
+-9.7 mV, LIN at -65.9 mV, and LX at most 765 mV over VST with the longest excursion of any
+node 2.34 ns.
 
 Low range at 1.2 V, fast and hot (DR-14)
 ----------------------------------------
