@@ -245,7 +245,11 @@ transfer after the restart came 5.35 ms later, the lowest pad was PB at -34.6 mV
 lowest node LIN at -65.8 mV, and the longest excursion was 7.8 ns, the same LX overshoot as
 in the node-range run. With the opposite sign (``resume=-1``) the first transfer also
 came 5.35 ms after the restart, at the first peak of the new polarity, and no pad went below
--9.7 mV. In both runs the harvester went on transferring without a pad below -50 mV.
+-9.7 mV. In both runs the harvester went on transferring without a pad below -50 mV. On the
+leaner output diode (da0ed39, the same command, schematic) both runs gave the same first
+transfers, 5.35 ms after the restart, the same lowest pads (PB at -34.6 mV with the same sign,
+-9.7 mV with the opposite one) and LIN at -65.8 mV, and the longest excursion of any node
+fell to 2.32 ns, since the diode's tail now rests at its hold level.
 
 Range change during a vibration (DR-22)
 ---------------------------------------
