@@ -106,7 +106,8 @@ make test
 ```
 
 `make sim` runs the whole harvester for three vibration cycles at one corner and prints its
-figures; at tt it took about 11 CPU-minutes on a core of its own before the leaner output diode. `make mc RANGE=lo AMP=0.35` runs the capture
+figures; at tt it took about 11 CPU-minutes on a core of its own before the leaner output
+diode. `make mc RANGE=lo AMP=0.35` runs the capture
 bench at the slow corner under 30 fixed-seed mismatch samples, which is the capture row's
 judge, because CI cannot afford its runs. `make netlist` only writes the netlists.
 `make noderange`, `make pause`, `make rangechange`, `make lowrange`, `make timeout`,
